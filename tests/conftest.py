@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -43,10 +44,35 @@ def staircase():
 
 @pytest.fixture
 def run_cli():
-    def run(module, *arguments, env=None):
+    def run(module, *arguments, signoff_dir=None):
+        env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+        if signoff_dir is not None:
+            env["SIGNOFF_DIR"] = str(signoff_dir)
         return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
                               cwd=ROOT, capture_output=True, text=True, env=env, timeout=60)
     return run
+
+
+@pytest.fixture
+def cli_figures(run_cli):
+    def figures(module, *arguments, signoff_dir=None):
+        result = run_cli(module, *arguments, signoff_dir=signoff_dir)
+        assert result.returncode == 0, result.stderr
+        assert result.stderr == ""
+        pairs = [line.split(" = ") for line in result.stdout.splitlines()]
+        return {name: float(value) for name, value in pairs}
+    return figures
+
+
+def _clean_columns(staircase):
+    # a 20 mV step and 30 us plateaus so that every module measures the clean record
+    time, src, _ = staircase([0.1, 3.2, 3.18, 0.1], plateau=30e-6, step=50e-9)
+    return {"time": time, "v(src)": src, "v(vout)": src.copy()}
+
+
+@pytest.fixture
+def clean_file(write_waveform, staircase):
+    return write_waveform(_clean_columns(staircase))
 
 
 @pytest.fixture(params=["text_in_number", "truncated_row", "nan", "time_not_increasing",
@@ -58,15 +84,13 @@ def garbled_file(request, write_waveform, staircase):
     if kind == "missing_file":
         return CASES / "measure_no_such_file.txt"
 
-    time, src, _ = staircase([0.1, 3.2, 0.1], plateau=30e-6, step=50e-9)
-    vout = src.copy()
+    columns = _clean_columns(staircase)
     if kind == "nan":
-        vout[len(vout) // 2] = np.nan
+        columns["v(vout)"][len(columns["time"]) // 2] = np.nan
     elif kind == "time_not_increasing":
-        time = time.copy()
-        time[100] = time[99]
+        columns["time"][100] = columns["time"][99]
     elif kind == "missing_column":
-        return write_waveform({"time": time, "v(src)": src, "v(other)": vout})
+        columns["v(other)"] = columns.pop("v(vout)")
     elif kind == "no_edges":
-        src = np.full_like(time, 1.65)
-    return write_waveform({"time": time, "v(src)": src, "v(vout)": vout})
+        columns["v(src)"] = np.full_like(columns["time"], 1.65)
+    return write_waveform(columns)
