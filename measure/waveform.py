@@ -63,6 +63,8 @@ def load(path, columns) -> dict:
         text = path.read_text()
     except OSError as error:
         raise WaveformError(f"cannot read {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise WaveformError(f"{path}: not a text file") from None
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]

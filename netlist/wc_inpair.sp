@@ -2,7 +2,7 @@
 .subckt wc_inpair INP INN VBN VBP FN1 FN2A FN2B FP1 FP2A FP2B VDD VSS
 
 * N PAIR
-xm5 TN VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1        ; 0.5 uA tail, half of M1
+xm5 TN VBN VSS VSS sg13_hv_nmos w=4u l=10u ng=1        ; 0.5 uA tail, half of M1
 xm7 FN1 INN TN VSS sg13_hv_nmos w=10u l=2.5u ng=2      ; weak inversion, 25 um2 for offset
 xm6a FN2A INP TN VSS sg13_hv_nmos w=5u l=2.5u ng=1     ; M6 halves, one a comparator
 xm6b FN2B INP TN VSS sg13_hv_nmos w=5u l=2.5u ng=1

@@ -7,14 +7,14 @@ xm12a FN2A VBP VDD VDD sg13_hv_pmos w=12.5u l=4u ng=25 ; half of M11 plus one fi
 xm12b FN2B VBP VDD VDD sg13_hv_pmos w=11.5u l=4u ng=23 ; half of M11 less one finger, GN rests low
 
 * P CASCODES
-xm13 X VCP FN1 VDD sg13_hv_pmos w=48u l=2u ng=48
-xm14 GP VCP FN2A VDD sg13_hv_pmos w=24u l=2u ng=24     ; half of M13
-xm15 GN VCP FN2B VDD sg13_hv_pmos w=24u l=2u ng=24
+xm13 X VCP FN1 VDD sg13_hv_pmos w=12u l=0.5u ng=4
+xm14 GP VCP FN2A VDD sg13_hv_pmos w=6u l=0.5u ng=2     ; half of M13
+xm15 GN VCP FN2B VDD sg13_hv_pmos w=6u l=0.5u ng=2
 
 * N CASCODES
-xm16 X VCN FP1 VSS sg13_hv_nmos w=48u l=2u ng=48
-xm17 GP VCN FP2A VSS sg13_hv_nmos w=24u l=2u ng=24     ; half of M16
-xm18 GN VCN FP2B VSS sg13_hv_nmos w=24u l=2u ng=24
+xm16 X VCN FP1 VSS sg13_hv_nmos w=12u l=0.5u ng=4
+xm17 GP VCN FP2A VSS sg13_hv_nmos w=6u l=0.5u ng=2     ; half of M16
+xm18 GN VCN FP2B VSS sg13_hv_nmos w=6u l=0.5u ng=2
 
 * N MIRROR
 xm19 FP1 X VSS VSS sg13_hv_nmos w=24u l=6u ng=48       ; 48 unit fingers

@@ -75,11 +75,12 @@ def clean_file(write_waveform, staircase):
     return write_waveform(_clean_columns(staircase))
 
 
-@pytest.fixture(params=["text_in_number", "truncated_row", "nan", "time_not_increasing",
-                        "missing_column", "missing_file", "no_edges"])
+@pytest.fixture(params=["text_in_number", "truncated_row", "not_text", "nan",
+                        "time_not_increasing", "missing_column", "missing_file", "no_edges"])
 def garbled_file(request, write_waveform, staircase):
     kind = request.param
-    if kind in ("text_in_number", "truncated_row"):
+    # not_text is a binary raw file given in place of the wrdata text
+    if kind in ("text_in_number", "truncated_row", "not_text"):
         return CASES / f"measure_{kind}.txt"
     if kind == "missing_file":
         return CASES / "measure_no_such_file.txt"
