@@ -13,5 +13,5 @@ xm3 VBP VBP VDD VDD sg13_hv_pmos w=24u l=4u ng=48      ; 0.5 uA diode, same unit
 xm4 VCP VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1       ; 0.25 uA
 xm4d VCP VCP VDD VDD sg13_hv_pmos w=1u l=3u ng=1    ; long diode, one overdrive above the sources
 xm4p VCN VBP VDD VDD sg13_hv_pmos w=6u l=4u ng=12     ; 0.25 uA
-xm4n VCN VCN VSS VSS sg13_hv_nmos w=1u l=8u ng=1    ; long diode, one overdrive above the mirror
+xm4n VCN VCN VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1    ; long diode, one overdrive above the mirror
 .ends wc_bias

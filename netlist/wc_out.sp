@@ -10,5 +10,5 @@ xm23 VOUT GP VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4    ; eight times M21
 xm24 VOUT GN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4   ; eight times M22
 
 * COMPENSATION
-xrc VOUT1 VOUT VSS rsil w=0.5u l=560u                  ; about 8 kohm
+xrc VOUT1 VOUT VSS rsil w=0.5u l=700u                  ; about 10 kohm
 .ends wc_out

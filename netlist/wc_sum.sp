@@ -3,8 +3,8 @@
 
 * P SOURCES
 xm11 FN1 VBP VDD VDD sg13_hv_pmos w=24u l=4u ng=48     ; 0.5 uA in 48 unit fingers, as M3
-xm12a FN2A VBP VDD VDD sg13_hv_pmos w=12.5u l=4u ng=25 ; half of M11 plus one finger, GP rests high
-xm12b FN2B VBP VDD VDD sg13_hv_pmos w=11.5u l=4u ng=23 ; half of M11 less one finger, GN rests low
+xm12a FN2A VBP VDD VDD sg13_hv_pmos w=12u l=4u ng=24 ; half of M11 plus one finger, GP rests high
+xm12b FN2B VBP VDD VDD sg13_hv_pmos w=12u l=4u ng=24 ; half of M11 less one finger, GN rests low
 
 * P CASCODES
 xm13 X VCP FN1 VDD sg13_hv_pmos w=12u l=0.5u ng=4
@@ -17,7 +17,7 @@ xm17 GP VCN FP2A VSS sg13_hv_nmos w=6u l=0.5u ng=2     ; half of M16
 xm18 GN VCN FP2B VSS sg13_hv_nmos w=6u l=0.5u ng=2
 
 * N MIRROR
-xm19 FP1 X VSS VSS sg13_hv_nmos w=24u l=6u ng=48       ; 48 unit fingers
-xm20a FP2A X VSS VSS sg13_hv_nmos w=12u l=6u ng=24     ; half of M19
-xm20b FP2B X VSS VSS sg13_hv_nmos w=12u l=6u ng=24
+xm19 FP1 X VSS VSS sg13_hv_nmos w=2u l=10u ng=2       ; 48 unit fingers
+xm20a FP2A X VSS VSS sg13_hv_nmos w=1u l=10u ng=1     ; half of M19
+xm20b FP2B X VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 .ends wc_sum

@@ -1,0 +1,41 @@
+comparator
+.include benches/iref_source.sp
+.param iref=1u
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+xiref vdd iref iref_source
+
+* OPEN LOOP
+* INN is held at the level and INP swept around it; VOUT1 is left to the output stage
+vinn inn 0 0.1
+vinp inp inn 0
+xbias iref vbn vbp vcn vcp vdd 0 wc_bias
+xpair inp inn vbn vbp vcn vcp fn1 fn2a fn2b fp1 fp2a fp2b vdd 0 wc_inpair
+xsum fn1 fn2a fn2b fp1 fp2a fp2b vbp vcp vcn gp gn vdd 0 wc_sum
+xout gp gn vout1 vout vdd 0 wc_out
+cload vout 0 600p
+
+.options method=gear reltol=1e-4
+.csparam supply={vdd}
+.control
+* window: INP - INN where GP falls through VDD/2, less where GN rises through it
+dc vinp -30m 30m 0.05m
+meas dc gp_low when v(gp)='supply/2' cross=1
+meas dc gn_low when v(gn)='supply/2' cross=1
+let window_low_mv = 1000*(gp_low - gn_low)
+print window_low_mv
+alter vinn dc = supply/2
+dc vinp -30m 30m 0.05m
+meas dc gp_mid when v(gp)='supply/2' cross=1
+meas dc gn_mid when v(gn)='supply/2' cross=1
+let window_mid_mv = 1000*(gp_mid - gn_mid)
+print window_mid_mv
+alter vinn dc = supply - 0.1
+dc vinp -30m 30m 0.05m
+meas dc gp_top when v(gp)='supply/2' cross=1
+meas dc gn_top when v(gn)='supply/2' cross=1
+let window_top_mv = 1000*(gp_top - gn_top)
+print window_top_mv
+.endc
+.end

@@ -1,0 +1,66 @@
+iq
+.include netlist/wisp_column.sp
+.include netlist/wc_wires.sp
+.include benches/dac_tap.sp
+.include benches/iref_source.sp
+.param iref=1u
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+xiref vdd iref iref_source
+
+* DAC STAIRCASE
+* 0 V to VDD in 0.1 V steps of 8 us, held at VDD past its last step
+vdac dac 0 pwl(0 0.0
++ 8u 0.0 8.02u 0.1
++ 16u 0.1 16.02u 0.2
++ 24u 0.2 24.02u 0.3
++ 32u 0.3 32.02u 0.4
++ 40u 0.4 40.02u 0.5
++ 48u 0.5 48.02u 0.6
++ 56u 0.6 56.02u 0.7
++ 64u 0.7 64.02u 0.8
++ 72u 0.8 72.02u 0.9
++ 80u 0.9 80.02u 1.0
++ 88u 1.0 88.02u 1.1
++ 96u 1.1 96.02u 1.2
++ 104u 1.2 104.02u 1.3
++ 112u 1.3 112.02u 1.4
++ 120u 1.4 120.02u 1.5
++ 128u 1.5 128.02u 1.6
++ 136u 1.6 136.02u 1.7
++ 144u 1.7 144.02u 1.8
++ 152u 1.8 152.02u 1.9
++ 160u 1.9 160.02u 2.0
++ 168u 2.0 168.02u 2.1
++ 176u 2.1 176.02u 2.2
++ 184u 2.2 184.02u 2.3
++ 192u 2.3 192.02u 2.4
++ 200u 2.4 200.02u 2.5
++ 208u 2.5 208.02u 2.6
++ 216u 2.6 216.02u 2.7
++ 224u 2.7 224.02u 2.8
++ 232u 2.8 232.02u 2.9
++ 240u 2.9 240.02u {min(3.0, vdd)}
++ 248u {min(3.0, vdd)} 248.02u {min(3.1, vdd)}
++ 256u {min(3.1, vdd)} 256.02u {min(3.2, vdd)}
++ 264u {min(3.2, vdd)} 264.02u {min(3.3, vdd)}
++ 272u {min(3.3, vdd)} 272.02u {min(3.4, vdd)}
++ 280u {min(3.4, vdd)} 280.02u {min(3.5, vdd)}
++ 288u {min(3.5, vdd)} 288.02u {min(3.6, vdd)})
+xtap dac vin 0 dac_tap
+
+* BUFFER AND COLUMN
+xdut vdd 0 iref vin vout wisp_column
+cload vout 0 600p
+
+.options method=gear reltol=1e-4
+
+.control
+save v(dac) i(vdd)
+tran 10n 296u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata iq.txt v(dac) i(vdd)
+.endc
+.end
