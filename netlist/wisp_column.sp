@@ -1,7 +1,7 @@
 * wisp_column
 .subckt wisp_column VDD VSS IREF VIN VOUT
-xbias IREF VBN VBP VCN VCP VDD VSS wc_bias
-xpair VIN VOUT1 VBN VBP VCN VCP FN1 FN2A FN2B FP1 FP2A FP2B VDD VSS wc_inpair
+xbias IREF VBP VCN VCP VDD VSS wc_bias
+xpair VIN VOUT1 IREF VBP VCP FN1 FN2A FN2B FP1 FP2A FP2B VDD VSS wc_inpair
 xsum FN1 FN2A FN2B FP1 FP2A FP2B VBP VCP VCN GP GN VDD VSS wc_sum
 xout GP GN VOUT1 VOUT VDD VSS wc_out
 xwires VIN VOUT1 GP GN FN1 FN2A FN2B FP1 FP2A FP2B VSS wc_wires
