@@ -61,8 +61,6 @@ def test_load_rejects_unusable_file(tmp_path, text, message):
 
 
 def test_load_rejects_garbled_file(garbled_file):
-    if garbled_file.name.startswith("measure_") or "column" in garbled_file.name:
-        pass
     with pytest.raises(WaveformError):
         data = load(garbled_file, COLUMNS)
         plateaus(data["time"], data["v(src)"])
