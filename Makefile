@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables demo test sweeps times clean
+
+all: tables
+
+tables:
+	$(PYTHON) -m sizing.sweep
+	$(PYTHON) -m sizing.delay
+
+# settling time and line error into 600 pF at typical, from the DAC tap
+demo:
+	signoff sim signoff/wisp_column.toml settle --corner tt
+	signoff sim signoff/wisp_column.toml line --corner tt --at cload=600p
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# recorded outside CI: RC against damping and settling, and IREF at 0.5 uA
+sweeps:
+	$(PYTHON) runs/rc_damping.py
+
+# wall time of every bench run in the last whole signoff run
+times:
+	$(PYTHON) runs/bench_times.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+import argparse
+import csv
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.steps import overshoot  # noqa: E402
+from measure.waveform import edges, load  # noqa: E402
+
+WORK = ROOT / "build" / "sweeps"
+LENGTHS_UM = [420, 560, 700, 840]  # rsil 0.5 um wide: about 6, 8, 10 and 12 kohm
+LEVEL_LOW = 0.15  # steps that start or end below this are the 0.1 V ones
+
+CONFIG = """include = "signoff/wisp_column.limits.toml"
+name = "{name}"
+
+[library]
+cells = ["wc_bias", "wc_inpair", "wc_sum", "wc_out"]
+schematic = "build/sweeps/{name}/netlist/{{cell}}.sp"
+bench = "steps"
+reason = "RC sweep copy of the buffer"
+
+[[bench]]
+name = "steps"
+deck = "benches/steps.sp"
+post = "python3 -m measure.steps steps.txt --src 'v(dac)'"
+as_printed = ["ring_mv"]
+
+[[bench]]
+name = "settle"
+deck = "benches/settle.sp"
+post = "python3 -m measure.settle settle.txt --src 'v(dac)'"
+
+[[bench]]
+name = "iq"
+deck = "benches/iq.sp"
+post = "python3 -m measure.levels iq.txt --src 'v(dac)' --column 'i(vdd)' --scale=-1e6 --name max_ua"
+"""
+
+
+def prepare(length_um):
+    name = f"rc_{length_um}u"
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT / "netlist", folder / "netlist")
+    cell = folder / "netlist" / "wc_out.sp"
+    text, count = re.subn(r"(xrc VOUT1 VOUT VSS rsil w=0.5u l=)\S+", rf"\g<1>{length_um}u", cell.read_text())
+    if count != 1:
+        raise SystemExit(f"rc_damping: no single xrc line in {cell}")
+    cell.write_text(text)
+    config = WORK / f"{name}.toml"
+    config.write_text(CONFIG.format(name=name))
+    return name, config
+
+
+def simulate(config, bench, corner, at):
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
+    for setting in at.split():
+        command += ["--at", setting]
+    # signoff sim exits non-zero on a missed row, which is expected here; a run that printed
+    # no figure is caught by printed()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    return result.stdout + result.stderr
+
+
+def printed(output, figure):
+    match = re.search(rf"\b{figure}=([-+0-9.eE]+)", output)
+    if match is None:
+        raise SystemExit(f"rc_damping: {figure} not printed:\n{output}")
+    return float(match.group(1))
+
+
+def low_overshoots(name, corner, at):
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.steps" / "spec" / "steps"
+    runs = [path for path in folder.glob(f"{corner}*/steps.txt")]
+    if len(runs) != 1:
+        raise SystemExit(f"rc_damping: expected one steps record for {corner} {at} in {folder}")
+    data = load(runs[0], ["v(dac)", "v(vout)"])
+    result = []
+    for edge in edges(data["time"], data["v(dac)"]):
+        if abs(edge.step) <= 0.05 and max(edge.before, edge.after) < LEVEL_LOW:
+            result.append(overshoot(data["time"], data["v(vout)"], edge))
+    if len(result) != 2:
+        raise SystemExit(f"rc_damping: found {len(result)} small steps at 0.1 V, expected 2")
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="RC against light-load damping and 600 pF settling")
+    parser.add_argument("--out", default=str(ROOT / "runs" / "rc_damping.csv"))
+    args = parser.parse_args()
+
+    rows = []
+    for length_um in LENGTHS_UM:
+        name, config = prepare(length_um)
+        for corner, iref in [("fast_hot", "1u"), ("tt", "1u"), ("tt", "0.5u")]:
+            at = f"cload=30p iref={iref}"
+            output = simulate(config, "steps", corner, at)
+            up, down = low_overshoots(name, corner, at)
+            row = {"rc_length_um": length_um, "corner": corner, "iref": iref,
+                   "overshoot_low_up_pct": round(up, 2), "overshoot_low_down_pct": round(down, 2),
+                   "overshoot_worst_pct": printed(output, "overshoot_pct")}
+            if corner == "tt":
+                row["iq_ua"] = printed(simulate(config, "iq", "tt", f"iref={iref}"), "max_ua")
+            if iref == "1u":
+                row["settle_slow_hot_us"] = printed(simulate(config, "settle", "slow_hot", "cload=600p"), "t_us")
+            rows.append(row)
+            print(row, flush=True)
+
+    names = ["rc_length_um", "corner", "iref", "overshoot_low_up_pct", "overshoot_low_down_pct",
+             "overshoot_worst_pct", "iq_ua", "settle_slow_hot_us"]
+    with open(args.out, "w", newline="") as handle:
+        handle.write("# written by runs/rc_damping.py (make sweeps) from signoff sim runs on the schematic\n")
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+if __name__ == "__main__":
+    main()
