@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed once before design work, and a second reading of the plan and the
+specification added three cases (C1 to C3). The table keeps each failing case, its severity,
+what was done and what covers it. The first circuit changed the architecture in three places
+(separate fold nodes for each comparator path, the skew moved into the split input halves,
+and the clamps on the P tail and the fold nodes). Those changes have not had a review of their
+own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A coarse skew with large branch currents gives a deadband of 13 to 60 mV, so tracking,
+       function and offset fail with no mismatch.
+     - blocks
+     - The skew is a ratio of unit fingers in the split input halves (35/45 of the N pair,
+       43/37 of the P pair), which makes the window a fixed voltage of about 9 mV at every input
+       level instead of one that doubles at the rails. Half-width at fast_hot is 4.7 to
+       5.4 mV, above the 4 mV the plan budgeted, and tracking holds with 2.2 to 3.9 mV.
+     - comparator bench at tt and fast_hot; tracking at all four corners
+   * - R2
+     - Fold device mismatch reaches the input amplified, and split-device mismatch can close
+       the comparator window so that both output stages conduct at rest.
+     - blocks
+     - Input devices are 50 um2 (split halves 22 to 28 um2), the mirror runs at gm/ID 5 with
+       L = 10 um. Offset is 9.3 mV against 20 mV. The window spread is 0.27 and 0.30 at the
+       rails against the 0.2 asked, so it stays open.
+     - offset with 30 samples and offset_rest; window_spread rows (pending at the rails)
+   * - R3
+     - Drive at ss, 85 C, 3.0 V is about 0.62 of the cold value, and settling there was not run.
+     - blocks
+     - slow_hot is a locked corner. M23 and M24 carry 1.6 and 2.5 mA there at 1 V. Settling is
+       4.77 us at slow_hot, set mostly by RC CL / (1 + m).
+     - settle at slow_hot in every CI run
+   * - R4
+     - The planned model lacked the two output stages and the gate delay.
+     - blocks
+     - Still to come with the model.
+     - model bench, pending
+   * - R5
+     - At the fast corner into 27 pF the loop is underdamped for errors below e*.
+     - likely blocks
+     - RC was swept (runs/rc_damping.csv). Overshoot into 30 pF falls with RC but settling at
+       slow_hot rises: 12 kohm gives 44% at tt for 5.7 us. We chose 10 kohm. The row stays
+       missed at 43 to 71%, see notes/light-load-overshoot.md.
+     - steps at 30 pF and 1000 pF at every corner; RC sweep at fast_hot
+   * - R6
+     - Level shifters powered before VDDC can turn on both pair paths.
+     - blocks safe power-up
+     - Still to come with the pair.
+     - wisp_pair, pending
+   * - R7
+     - No row judges the dead time of the pair.
+     - costs margin
+     - Still to come with the pair.
+     - wisp_pair, pending
+   * - R8
+     - A kit capacitor as the column load moves with the capacitor corner.
+     - minor
+     - Every deck loads VOUT with an ideal capacitor of exactly {cload}.
+     - every deck
+   * - R9
+     - A second bias setting doubles the CI load, and halving currents doubles e*.
+     - minor
+     - One setting in CI. IREF of 0.5 uA was run in the RC sweep at tt and is worse in
+       damping, so IREF stays at 1 uA.
+     - runs/rc_damping.csv
+   * - R10
+     - CI time was not budgeted.
+     - costs margin
+     - Each deck sets its step and saves only its nodes. The whole run takes about a minute
+       on 8 cores.
+     - runs/bench_times.csv
+   * - C1
+     - Only one figure would be judged on the extracted layout, and once drawn the schematic
+       rows would lose their wire loads.
+     - blocks
+     - Not built yet. The rule is in the pending description of the drawn configuration:
+       iq at tt, settle at every corner and the model's agreement on the extracted netlist,
+       and wc_wires kept in every run that stays schematic.
+     - wisp_column_drawn, pending
+   * - C2
+     - A 3-sigma comparator window lets about one buffer in 740 rest with both output stages
+       on, and no bench sees it because feedback keeps the output right.
+     - blocks
+     - The offset samples also print their settled supply, held to 8 uA in every sample
+       (offset_rest, worst 6.82 uA). The comparator bench runs under mismatch with its
+       spread held to 0.2, which the rails still miss. Moving the skew into the input halves
+       raised the mid-scale margin from 2 to 5 sigma.
+     - offset_rest; window_spread rows
+   * - C3
+     - With EN low each buffer of the pair drives only about 1 pF and could ring for as long
+       as reset holds.
+     - blocks
+     - Not built yet. The pair's pending description carries the rule: hold reset for 25 us
+       after a DAC step, at most 2 mV of ringing from 15 us, normal idle current.
+     - wisp_pair, pending
