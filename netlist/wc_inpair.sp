@@ -17,5 +17,5 @@ xm8b FP2B INP TP VDD sg13_hv_pmos w=9.25u l=2.5u ng=37     ; 37 units, the GN co
 * Takes over the tail current once the P pair runs out of headroom near VDD. Without it the
 * tail node charges to VDD and dumps that charge into the fold nodes on the way back, which
 * kept a 30 pF load in a limit cycle at 2.65 V.
-xm10s VSS VCP TP VDD sg13_hv_pmos w=10u l=1u ng=2
+xm10s VSS VCP TP VDD sg13_hv_pmos w=10u l=1u ng=2          ; weak inversion at 2 uA, clamps TP near VDD - 0.15 V
 .ends wc_inpair

@@ -2,8 +2,8 @@
 .subckt wc_out GP GN VOUT1 VOUT VDD VSS
 
 * FIRST STAGE
-xm21 VOUT1 GP VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xm22 VOUT1 GN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xm21 VOUT1 GP VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1    ; one ninth of the drive flows through RC
+xm22 VOUT1 GN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; one ninth of the drive flows through RC
 
 * SECOND STAGE
 xm23 VOUT GP VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4    ; m = 8, 1.6 mA at ss 85 C with |VDS| 1 V (9.8 um per mA)

@@ -13,6 +13,7 @@ pulled back by that small current, which took long enough to keep the loop cycli
 ## Fix
 
 Diode-connected NMOS clamps (1 um by 2 um) on FP1, FP2A and FP2B stop the nodes near 0.8 V. At the
-0.4 V rest level they draw picoamps and leave the comparator window unchanged (9.36 mV against
-9.36 mV at 0.1 V, tt). A P tail of 1 uA also removed the cycle, but raised overshoot at 0.1 V from
+0.4 V rest level they draw under 1 nA at tt and up to 40 nA at fast_hot. The comparator window
+moves by less than 0.2 mV (9.36 mV with and without them at 0.1 V and tt, 10.7 against 10.6 mV
+at fast_hot). A P tail of 1 uA also removed the cycle, but raised overshoot at 0.1 V from
 28% to 54%.
