@@ -98,6 +98,7 @@ def main():
     rows = []
     for length_um in LENGTHS_UM:
         name, config = prepare(length_um)
+        settle = None
         for corner, iref in [("fast_hot", "1u"), ("tt", "1u"), ("tt", "0.5u")]:
             at = f"cload=30p iref={iref}"
             output = simulate(config, "steps", corner, at)
@@ -108,7 +109,9 @@ def main():
             if corner == "tt":
                 row["iq_ua"] = printed(simulate(config, "iq", "tt", f"iref={iref}"), "max_ua")
             if iref == "1u":
-                row["settle_slow_hot_us"] = printed(simulate(config, "settle", "slow_hot", "cload=600p"), "t_us")
+                if settle is None:
+                    settle = printed(simulate(config, "settle", "slow_hot", "cload=600p"), "t_us")
+                row["settle_slow_hot_us"] = settle
             rows.append(row)
             print(row, flush=True)
 
