@@ -70,8 +70,9 @@ own yet.
    * - R9
      - A second bias setting doubles the CI load, and halving currents doubles e*.
      - minor
-     - One setting in CI. IREF of 0.5 uA was run in the RC sweep at tt and is worse in
-       damping, so IREF stays at 1 uA.
+     - One setting in CI. IREF of 0.5 uA was run in the RC sweep at tt. It meets the
+       stretch current (3.45 uA) but overshoots 73% into 30 pF against 51%, so IREF stays at
+       1 uA.
      - runs/rc_damping.csv
    * - R10
      - CI time was not budgeted.
