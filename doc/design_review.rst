@@ -37,7 +37,8 @@ own yet.
    * - R3
      - Drive at ss, 85 C, 3.0 V is about 0.62 of the cold value, and settling there was not run.
      - blocks
-     - slow_hot is a locked corner. M23 and M24 carry 1.6 and 2.5 mA there at 1 V. Settling is
+     - slow_hot is a locked corner. By the on-current table M23 and M24 carry 1.6 and 2.5 mA
+       there at 1 V. Settling is
        4.77 us at slow_hot, set mostly by RC CL / (1 + m).
      - settle at slow_hot in every CI run
    * - R4
