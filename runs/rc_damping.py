@@ -16,31 +16,8 @@ WORK = ROOT / "build" / "sweeps"
 LENGTHS_UM = [420, 560, 700, 840]  # rsil 0.5 um wide: about 6, 8, 10 and 12 kohm
 LEVEL_LOW = 0.15  # steps that start or end below this are the 0.1 V ones
 
-CONFIG = """include = "signoff/wisp_column.limits.toml"
-name = "{name}"
-
-[library]
-cells = ["wc_bias", "wc_inpair", "wc_sum", "wc_out"]
-schematic = "build/sweeps/{name}/netlist/{{cell}}.sp"
-bench = "steps"
-reason = "RC sweep copy of the buffer"
-
-[[bench]]
-name = "steps"
-deck = "benches/steps.sp"
-post = "python3 -m measure.steps steps.txt --src 'v(dac)'"
-as_printed = ["ring_mv"]
-
-[[bench]]
-name = "settle"
-deck = "benches/settle.sp"
-post = "python3 -m measure.settle settle.txt --src 'v(dac)'"
-
-[[bench]]
-name = "iq"
-deck = "benches/iq.sp"
-post = "python3 -m measure.levels iq.txt --src 'v(dac)' --column 'i(vdd)' --scale=-1e6 --name max_ua"
-"""
+PROJECT_CONFIG = ROOT / "signoff" / "wisp_column.toml"
+SCHEMATIC = 'schematic = "netlist/{cell}.sp"'
 
 
 def prepare(length_um):
@@ -53,8 +30,13 @@ def prepare(length_um):
     if count != 1:
         raise SystemExit(f"rc_damping: no single xrc line in {cell}")
     cell.write_text(text)
+    # the project's own configuration, pointed at the copy
+    text = PROJECT_CONFIG.read_text()
+    if text.count(SCHEMATIC) != 1:
+        raise SystemExit(f"rc_damping: no single '{SCHEMATIC}' in {PROJECT_CONFIG}")
+    text = text.replace(SCHEMATIC, f'schematic = "build/sweeps/{name}/netlist/{{cell}}.sp"')
     config = WORK / f"{name}.toml"
-    config.write_text(CONFIG.format(name=name))
+    config.write_text(f'name = "{name}"\n' + text)
     return name, config
 
 
@@ -77,7 +59,7 @@ def printed(output, figure):
 
 def low_overshoots(name, corner, at):
     folder = ROOT / "build" / "signoff" / f"{name}.sim.steps" / "spec" / "steps"
-    runs = [path for path in folder.glob(f"{corner}*/steps.txt")]
+    runs = list(folder.glob(f"{corner}*/steps.txt"))
     if len(runs) != 1:
         raise SystemExit(f"rc_damping: expected one steps record for {corner} {at} in {folder}")
     data = load(runs[0], ["v(dac)", "v(vout)"])
