@@ -1,13 +1,17 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables demo test sweeps times clean
+.PHONY: all tables decks demo test sweeps times clean
 
 all: tables
 
 tables:
 	$(PYTHON) -m sizing.sweep
 	$(PYTHON) -m sizing.delay
+
+# the staircase decks iq.sp and track.sp, committed with their generator
+decks:
+	$(PYTHON) benches/staircase.py
 
 # settling time and line error into 600 pF at typical, from the DAC tap
 demo:

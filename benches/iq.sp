@@ -1,4 +1,5 @@
 iq
+* written by benches/staircase.py
 .include netlist/wisp_column.sp
 .include netlist/wc_wires.sp
 .include benches/dac_tap.sp

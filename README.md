@@ -101,6 +101,7 @@ everything that failed stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make tables` | gm/ID, ID/W, fT, gds and output-gate delay tables into build/tables |
+| `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp |
 | `make demo` | settling time and line error into 600 pF at typical |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep, written to runs/rc_damping.csv (about 8 minutes) |
