@@ -11,7 +11,7 @@ xiref vdd iref iref_source
 vinn inn 0 0.1
 vinp inp inn 0
 xbias iref vbp vcn vcp vdd 0 wc_bias
-xpair inp inn iref vbp vcp fn1 fn2a fn2b fp1 fp2a fp2b vdd 0 wc_inpair
+xpair inp inn iref vbp vcp fn1 fn2a fn2b fp1 fp2a fp2b vdd 0 vdd 0 wc_inpair
 xsum fn1 fn2a fn2b fp1 fp2a fp2b vbp vcp vcn gp gn vdd 0 wc_sum
 xout gp gn vout1 vout vdd 0 wc_out
 cload vout 0 600p

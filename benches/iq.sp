@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 xiref vdd iref iref_source
 
 * DAC STAIRCASE
-* 0 V to VDD in 0.1 V steps of 8 us, held at VDD past its last step
+* 0 V to VDD and back in 0.1 V steps of 8 us, held at VDD past the top step
 vdac dac 0 pwl(0 0.0
 + 8u 0.0 8.02u 0.1
 + 16u 0.1 16.02u 0.2
@@ -48,18 +48,54 @@ vdac dac 0 pwl(0 0.0
 + 264u {min(3.2, vdd)} 264.02u {min(3.3, vdd)}
 + 272u {min(3.3, vdd)} 272.02u {min(3.4, vdd)}
 + 280u {min(3.4, vdd)} 280.02u {min(3.5, vdd)}
-+ 288u {min(3.5, vdd)} 288.02u {min(3.6, vdd)})
++ 288u {min(3.5, vdd)} 288.02u {min(3.6, vdd)}
++ 296u {min(3.6, vdd)} 296.02u {min(3.5, vdd)}
++ 304u {min(3.5, vdd)} 304.02u {min(3.4, vdd)}
++ 312u {min(3.4, vdd)} 312.02u {min(3.3, vdd)}
++ 320u {min(3.3, vdd)} 320.02u {min(3.2, vdd)}
++ 328u {min(3.2, vdd)} 328.02u {min(3.1, vdd)}
++ 336u {min(3.1, vdd)} 336.02u {min(3.0, vdd)}
++ 344u {min(3.0, vdd)} 344.02u 2.9
++ 352u 2.9 352.02u 2.8
++ 360u 2.8 360.02u 2.7
++ 368u 2.7 368.02u 2.6
++ 376u 2.6 376.02u 2.5
++ 384u 2.5 384.02u 2.4
++ 392u 2.4 392.02u 2.3
++ 400u 2.3 400.02u 2.2
++ 408u 2.2 408.02u 2.1
++ 416u 2.1 416.02u 2.0
++ 424u 2.0 424.02u 1.9
++ 432u 1.9 432.02u 1.8
++ 440u 1.8 440.02u 1.7
++ 448u 1.7 448.02u 1.6
++ 456u 1.6 456.02u 1.5
++ 464u 1.5 464.02u 1.4
++ 472u 1.4 472.02u 1.3
++ 480u 1.3 480.02u 1.2
++ 488u 1.2 488.02u 1.1
++ 496u 1.1 496.02u 1.0
++ 504u 1.0 504.02u 0.9
++ 512u 0.9 512.02u 0.8
++ 520u 0.8 520.02u 0.7
++ 528u 0.7 528.02u 0.6
++ 536u 0.6 536.02u 0.5
++ 544u 0.5 544.02u 0.4
++ 552u 0.4 552.02u 0.3
++ 560u 0.3 560.02u 0.2
++ 568u 0.2 568.02u 0.1
++ 576u 0.1 576.02u 0.0)
 xtap dac vin 0 dac_tap
 
 * BUFFER AND COLUMN
-xdut vdd 0 iref vin vout wisp_column
+xdut vdd 0 iref vin vout vdd wisp_column
 cload vout 0 600p
 
 .options method=gear reltol=1e-4
 
 .control
 save v(dac) i(vdd)
-tran 10n 296u 0 50n
+tran 10n 584u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(dac) i(vdd)

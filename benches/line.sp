@@ -24,7 +24,7 @@ vdac dac 0 pwl(0 1.65
 xtap dac vin 0 dac_tap
 
 * BUFFER AND COLUMN
-xdut vdd 0 iref vin vout wisp_column
+xdut vdd 0 iref vin vout vdd wisp_column
 cload vout 0 {cload}
 
 .options method=gear reltol=1e-4

@@ -19,7 +19,7 @@ xiref vdd iref iref_source
 xtap dac vin 0 dac_tap
 
 * BUFFER AND COLUMN
-xdut vdd 0 iref vin vout wisp_column
+xdut vdd 0 iref vin vout vdd wisp_column
 cload vout 0 {load}
 
 .options method=gear reltol=1e-4
@@ -43,10 +43,10 @@ def deck(name, levels, stair_us, load, saved, maximum_step, comment=""):
     (HERE / f"{name}.sp").write_text(f"{name}\n* written by benches/staircase.py\n" + text)
 
 
-# 0 V to VDD in 0.1 V steps; the steps above VDD at the lower supplies repeat VDD
-iq = [f"{k / 10:.1f}" if k < 30 else f"{{min({k / 10:.1f}, vdd)}}" for k in range(37)]
-deck("iq", iq, 8, "600p", "v(dac) i(vdd)", "50n",
-     "* 0 V to VDD in 0.1 V steps of 8 us, held at VDD past its last step\n")
+# 0 V to VDD and back in 0.1 V steps; the steps above VDD at the lower supplies repeat VDD
+up = [f"{k / 10:.1f}" if k < 30 else f"{{min({k / 10:.1f}, vdd)}}" for k in range(37)]
+deck("iq", up + up[-2::-1], 8, "600p", "v(dac) i(vdd)", "50n",
+     "* 0 V to VDD and back in 0.1 V steps of 8 us, held at VDD past the top step\n")
 
 # 0.05 V to VDD - 0.05 V and back in 16 steps each way
 up = [f"{{0.05+{k}*(vdd-0.1)/16}}" for k in range(17)]

@@ -47,7 +47,7 @@ vdac dac 0 pwl(0 {0.05+0*(vdd-0.1)/16}
 xtap dac vin 0 dac_tap
 
 * BUFFER AND COLUMN
-xdut vdd 0 iref vin vout wisp_column
+xdut vdd 0 iref vin vout vdd wisp_column
 cload vout 0 30p
 
 .options method=gear reltol=1e-4
