@@ -5,8 +5,7 @@ The plan was reviewed once before design work, and a second reading of the plan 
 specification added three cases (C1 to C3). The table keeps each failing case, its severity,
 what was done and what covers it. The first circuit changed the architecture in three places
 (separate fold nodes for each comparator path, the skew moved into the split input halves,
-and the clamps on the P tail and the fold nodes). Those changes have not had a review of their
-own yet.
+and the clamps on the P tail and the fold nodes), and its review follows the first table.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +104,57 @@ own yet.
      - Not built yet. The pair's pending description carries the rule: hold reset for 25 us
        after a DAC step, at most 2 mV of ringing from 15 us, normal idle current.
      - wisp_pair, pending
+
+Review of the first circuit
+---------------------------
+
+The first buffer that landed was reviewed once, with three step benches run by the reviewer and
+further step and settling runs for F3 and F4. Each finding was fixed or recorded as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - Below about 15 pF the loop oscillates (1 pF swings rail to rail at 8.5 MHz at tt), and the
+       polarity pair leaves each buffer on about 1 pF during its dead time.
+     - blocks the pair
+     - The minimum stable load is recorded at every corner (20 pF). A park input EN was added:
+       low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
+       and the parked supply falls to 4.6 uA.
+     - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner
+   * - F2
+     - Input fingers of 0.25 um, under the kit generator's 0.30 um, and a mismatch model that
+       spreads its width variation over the total width.
+     - risks offset and window rows
+     - Every finger is now at least 0.30 um: the pairs use 2.16 um (N) and 1.54 um (P) fingers
+       with the split halves at 6:8 and 7:6 of their reference. Window, offset and tracking
+       were run again.
+     - comparator, offset and track rows at every corner
+   * - F3
+     - The worst 30 pF step is the 20 mV step up at VDD - 0.1 V, not a step down as recorded.
+     - costs a row (pending)
+     - The record has a table per step, level and corner, and the pending reason names the
+       step. The tail switch remains the redesign once the specification is built.
+     - runs/overshoot_steps.csv; notes/light-load-overshoot.md
+   * - F4
+     - The output stage is about twice what settling needs.
+     - costs area
+     - Swept from 16 um to 4 um of M23: slow_hot settling stays within 4.66 to 4.78 us down to
+       6 um. M23 is now 8 um and M21, M22, M24 scale with it.
+     - runs/output_sizing.csv; settle at slow_hot
+   * - F5
+     - The window is judged under mismatch at tt only, and at slow_cold its spread is 0.29 and
+       0.34 at the rails, so a few columns of a panel would rest with both stages on. No
+       power-up run exists.
+     - blocks iq across a panel
+     - The window_spread rows run at every corner. Three recorded attempts brought slow_cold to
+       0.244, 0.154 and 0.240 in 300 samples; the rails stay open (notes/window-spread.md).
+       The clamps' leakage is measured (39 nA at fast_hot), the iq staircase goes up and down,
+       and a power-up bench is a row at every corner.
+     - window_spread rows; iq; powerup_level and powerup_iq

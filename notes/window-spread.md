@@ -1,0 +1,47 @@
+# Comparator window spread: three recorded attempts
+
+The window_spread rows ask that the open-loop comparator window keeps sigma over mean at or
+below 0.2 in 30 mismatch samples at 0.1 V, VDD/2 and VDD - 0.1 V, at every corner. At that
+spread a window closes in about one buffer in 3.5 million. The first circuit had 0.27, 0.19 and
+0.30 at tt and 0.29 and 0.34 at the rails at slow_cold, where the window is narrowest.
+
+## Analysis
+
+Only the split devices move the window: M6a against M6b, M8a against M8b, M12a against M12b and
+M20a against M20b. The reference devices M7, M9, M11 and M19 shift both thresholds together and
+were measured below 0.1 mV. Sampling one group at a time at slow_cold (30 samples, sigma of the
+window in mV) gave:
+
+| group | 0.1 V | VDD/2 | VDD - 0.1 V |
+|---|---|---|---|
+| N input halves M6a, M6b | | 0.78 | 1.85 |
+| P input halves M8a, M8b | 1.24 | 0.70 | |
+| fold sources M12a, M12b | 0.63 | 0.36 | 0.85 |
+| mirror halves M20a, M20b | 1.54 | 0.78 | 1.00 |
+
+The fold sources run in weak inversion with 0.16 V across them, so their threshold mismatch
+reaches the input almost one to one, as the input devices' does. Everything in this table costs
+area, and area on the input pairs and the mirror is capacitance on nodes inside the loop.
+
+## Attempts
+
+Each spread is sigma over mean at slow_cold, low / mid / top rail.
+
+| attempt | change | spread | cost |
+|---|---|---|---|
+| 1 | input pairs 4 and 2.6 times wider at L = 2.5 um, fold sources and mirror twice and four times the area | 0.156 / - / 0.161 (30 samples) | limit cycles: tracking 297 mV at tt, 30 pF steps rail to rail; rejected |
+| 2 | input pairs four times the area at the same W/L (L = 5 um and 4 um) | 0.218 / - / 0.229 (inputs alone) | worse limit cycles, 343 mV tracking at tt; rejected |
+| 3 | fingers of 2.16 um and 1.54 um, N halves 6:8 (about 14 % more window at the top rail), N pair 1.5 times wider, fold sources L = 8 um, mirror L = 14 um | 0.198 / 0.137 / 0.236 (300 samples) | 30 pF overshoot up from 51 % to 63 % at tt; with the wider fingers the mirror's delay gave a limit cycle at 2.04 V at slow_cold, so the mirror went back to L = 10 um |
+
+The design is attempt 3 with the first circuit's mirror: 0.244 / 0.154 / 0.240 at slow_cold in
+300 samples, that is 4.1 sigma at the rails. The rail rows stay open with these figures.
+
+## Why not further
+
+Attempts 1 and 2 show the limit. The N pair carries 0.375 uA a side, so its transconductance is
+fixed, and its common source TN is inside the loop: 500 fF added to TN made the first circuit
+oscillate, and the long devices of attempt 2 moved the pair's transit frequency down to a few
+MHz (notes/input-area-oscillation.md). The window itself cannot widen much either, because the
+output rests at the window's edge and line.err at slow_hot is already 5.0 to 5.3 mV against
+6.5 mV. Closing the rows needs more tail current at each rail, which is the tail switch planned
+for the light-load overshoot.
