@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks demo test sweeps times clean
+.PHONY: all tables decks demo test sweeps loads crossings times clean
 
 all: tables
 
@@ -26,9 +26,18 @@ test:
 		signoff run $$config || exit 1; \
 	done
 
-# recorded outside CI: RC against damping and settling, and IREF at 0.5 uA
+# recorded outside CI: RC against damping and settling, IREF at 0.5 uA, output device width
 sweeps:
 	$(PYTHON) runs/rc_damping.py
+	$(PYTHON) runs/output_sizing.py
+
+# recorded outside CI: minimum stable load and the 30 pF overshoot of each step
+loads:
+	$(PYTHON) runs/light_load.py
+
+# recorded outside CI: the shortest benches at the crossings of the operating range
+crossings:
+	$(PYTHON) runs/crossings.py
 
 # wall time of every bench run in the last whole signoff run
 times:

@@ -46,7 +46,7 @@ def prepare(width_um):
 def simulate(config, bench, corner, at):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--at", at]
     # a missed row exits non-zero, which is a result here; a run with no figure is caught below
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return result.stdout + result.stderr
 
 

@@ -46,7 +46,7 @@ def simulate(config, bench, corner, at):
         command += ["--at", setting]
     # signoff sim exits non-zero on a missed row, which is expected here; a run that printed
     # no figure is caught by printed()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return result.stdout + result.stderr
 
 
