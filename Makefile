@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout rules plots demo test sweeps loads crossings times clean
 
-all: tables
+all: tables layout
 
 tables:
 	$(PYTHON) -m sizing.sweep
@@ -13,12 +13,24 @@ tables:
 decks:
 	$(PYTHON) benches/staircase.py
 
+# the drawn buffer, never committed
+layout:
+	$(PYTHON) layout/wisp_column.py build/gds/wisp_column.gds
+
+# LU.b and the wide-line spaces measured on the drawn buffer
+rules: layout
+	$(PYTHON) -m layout.rules build/gds/wisp_column.gds --top wisp_column
+
+# picture of the drawn buffer for the documents
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/wisp_column.gds doc/layout.png
+
 # settling time and line error into 600 pF at typical, from the DAC tap
 demo:
 	signoff sim signoff/wisp_column.toml settle --corner tt
 	signoff sim signoff/wisp_column.toml line --corner tt --at cload=600p
 
-test:
+test: rules
 	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \

@@ -1,4 +1,8 @@
 comparator
+.include netlist/wc_bias.sp
+.include netlist/wc_inpair.sp
+.include netlist/wc_sum.sp
+.include netlist/wc_out.sp
 .include benches/iref_source.sp
 .param iref=1u
 

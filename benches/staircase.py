@@ -4,7 +4,6 @@ HERE = Path(__file__).resolve().parent
 EDGE_US = 0.02
 
 HEAD = """.include netlist/wisp_column.sp
-.include netlist/wc_wires.sp
 .include benches/dac_tap.sp
 .include benches/iref_source.sp
 .param iref=1u

@@ -1,6 +1,5 @@
 steps
 .include netlist/wisp_column.sp
-.include netlist/wc_wires.sp
 .include benches/dac_tap.sp
 .include benches/iref_source.sp
 .param iref=1u

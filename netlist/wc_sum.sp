@@ -2,9 +2,9 @@
 .subckt wc_sum FN1 FN2A FN2B FP1 FP2A FP2B VBP VCP VCN GP GN VDD VSS
 
 * P SOURCES
-xm11 FN1 VBP VDD VDD sg13_hv_pmos w=24u l=8u ng=12     ; 1 uA, copies M3 unit for unit
-xm12a FN2A VBP VDD VDD sg13_hv_pmos w=12u l=8u ng=6    ; 0.5 uA, half of M11, 96 um2 for the window
-xm12b FN2B VBP VDD VDD sg13_hv_pmos w=12u l=8u ng=6    ; 0.5 uA, half of M11, 96 um2 for the window
+xm11 FN1 VBP VDD VDD sg13_hv_pmos w=24u l=8u ng=4     ; 1 uA, twice M3
+xm12a FN2A VBP VDD VDD sg13_hv_pmos w=12u l=8u ng=2    ; 0.5 uA, half of M11, 96 um2 for the window
+xm12b FN2B VBP VDD VDD sg13_hv_pmos w=12u l=8u ng=2    ; 0.5 uA, half of M11, 96 um2 for the window
 
 * P CASCODES
 xm13 X VCP FN1 VDD sg13_hv_pmos w=12u l=0.5u ng=4      ; small, to keep GP and GN light

@@ -5,5 +5,4 @@ xpair VIN VOUT1 IREF VBP VCP FN1 FN2A FN2B FP1 FP2A FP2B EN ENB VDD VSS wc_inpai
 xsum FN1 FN2A FN2B FP1 FP2A FP2B VBP VCP VCN GP GN VDD VSS wc_sum
 xout GP GN VOUT1 VOUT VDD VSS wc_out
 xpark EN ENB GP GN VDD VSS wc_park
-xwires VIN VOUT1 GP GN FN1 FN2A FN2B FP1 FP2A FP2B VSS wc_wires
 .ends wisp_column

@@ -24,7 +24,7 @@ STEPS_LOAD_PF = 30
 LEVELS = [("0.1", lambda vdd: 0.1), ("vdd/2", lambda vdd: vdd / 2), ("vdd-0.1", lambda vdd: vdd - 0.1)]
 PARALLEL = 2  # simulations at once, each signoff sim on one core
 
-SOURCES = ["netlist", "benches", "measure"]  # copied with the configuration files
+SOURCES = ["netlist", "benches", "measure", "layout"]  # copied with the configuration files
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})")
@@ -66,6 +66,12 @@ def snapshot(config, tree):
         target = tree / path.relative_to(ROOT)
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(path, target)
+
+    # the drawn buffer is built in the copy, from the kit cells already generated
+    if (ROOT / "build" / "pcells").is_dir():
+        shutil.copytree(ROOT / "build" / "pcells", tree / "build" / "pcells")
+    subprocess.run([sys.executable, "layout/wisp_column.py", "build/gds/wisp_column.gds"], cwd=tree,
+                   check=True)
     return project, digest(tree, SOURCES)
 
 

@@ -7,9 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from runs.schematic import schematic_config  # noqa: E402
 WORK = ROOT / "build" / "sweeps"
-PROJECT_CONFIG = ROOT / "signoff" / "wisp_column.toml"
-SCHEMATIC = 'schematic = "netlist/{cell}.sp"'
 # M23 widths; M21, M22 and M24 keep their ratios to it (m = 8, nmos half the pmos)
 WIDTHS_UM = [16, 12, 8, 6, 4]
 SHARES = {"xm21": 1 / 8, "xm22": 1 / 16, "xm23": 1, "xm24": 1 / 2}
@@ -34,12 +35,8 @@ def prepare(width_um):
         raise SystemExit(f"output_sizing: expected M21 to M24 in {cell}, found {count}")
     cell.write_text(text)
 
-    text = PROJECT_CONFIG.read_text()
-    if text.count(SCHEMATIC) != 1:
-        raise SystemExit(f"output_sizing: no single '{SCHEMATIC}' in {PROJECT_CONFIG}")
-    text = text.replace(SCHEMATIC, f'schematic = "build/sweeps/{name}/netlist/{{cell}}.sp"')
     config = WORK / f"{name}.toml"
-    config.write_text(f'name = "{name}"\n' + text)
+    config.write_text(schematic_config(name, folder / "netlist"))
     return config
 
 

@@ -11,13 +11,12 @@ sys.path.insert(0, str(ROOT))
 
 from measure.steps import overshoot  # noqa: E402
 from measure.waveform import edges, load  # noqa: E402
+from runs.schematic import schematic_config  # noqa: E402
 
 WORK = ROOT / "build" / "sweeps"
 LENGTHS_UM = [420, 560, 700, 840]  # rsil 0.5 um wide: about 6, 8, 10 and 12 kohm
 LEVEL_LOW = 0.15  # steps that start or end below this are the 0.1 V ones
 
-PROJECT_CONFIG = ROOT / "signoff" / "wisp_column.toml"
-SCHEMATIC = 'schematic = "netlist/{cell}.sp"'
 
 
 def prepare(length_um):
@@ -31,12 +30,8 @@ def prepare(length_um):
         raise SystemExit(f"rc_damping: no single xrc line in {cell}")
     cell.write_text(text)
     # the project's own configuration, pointed at the copy
-    text = PROJECT_CONFIG.read_text()
-    if text.count(SCHEMATIC) != 1:
-        raise SystemExit(f"rc_damping: no single '{SCHEMATIC}' in {PROJECT_CONFIG}")
-    text = text.replace(SCHEMATIC, f'schematic = "build/sweeps/{name}/netlist/{{cell}}.sp"')
     config = WORK / f"{name}.toml"
-    config.write_text(f'name = "{name}"\n' + text)
+    config.write_text(schematic_config(name, folder / "netlist"))
     return name, config
 
 
