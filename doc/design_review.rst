@@ -132,8 +132,8 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
      - Input fingers of 0.25 um, under the kit generator's 0.30 um, and a mismatch model that
        spreads its width variation over the total width.
      - risks offset and window rows
-     - Every finger is now at least 0.30 um: the pairs use 2.16 um (N) and 1.54 um (P) fingers
-       with the split halves at 6:8 and 7:6 of their reference. Window, offset and tracking
+     - Every finger is now at least 0.30 um: the pairs use 1.44 um (N) and 0.77 um (P) fingers
+       with the split halves at 6:8 and 14:12 of their reference. Window, offset and tracking
        were run again.
      - comparator, offset and track rows at every corner
    * - F3
@@ -154,7 +154,7 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        power-up run exists.
      - blocks iq across a panel
      - The window_spread rows run at every corner. Three recorded attempts brought slow_cold to
-       0.244, 0.154 and 0.240 in 300 samples; the rails stay open (notes/window-spread.md).
+       0.244, 0.161 and 0.264 in 300 samples; the rails stay open (notes/window-spread.md).
        The clamps' leakage is measured (39 nA at fast_hot), the iq staircase goes up and down,
        and a power-up bench is a row at every corner.
      - window_spread rows; iq; powerup_level and powerup_iq

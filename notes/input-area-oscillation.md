@@ -18,6 +18,7 @@ about 4 MHz, inside the loop's band. 500 fF added to TN on the first circuit rep
 
 ## Fix
 
-The pairs keep L = 2.5 um and grew only 1.5 times (N) and not at all (P). The window's spread was
-taken from the fold sources and the N window's width instead (notes/window-spread.md), and the
-layout keeps the TN and TP routing short.
+The pairs keep their first size at L = 2.5 um. An N pair 1.5 times wider was tried as well and
+made 20 pF ring at slow_cold. The window's spread was taken from the fold sources and the N
+window's width instead (notes/window-spread.md), and the layout keeps the TN and TP routing
+short.

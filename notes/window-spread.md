@@ -33,8 +33,10 @@ Each spread is sigma over mean at slow_cold, low / mid / top rail.
 | 2 | input pairs four times the area at the same W/L (L = 5 um and 4 um) | 0.218 / - / 0.229 (inputs alone) | worse limit cycles, 343 mV tracking at tt; rejected |
 | 3 | fingers of 2.16 um and 1.54 um, N halves 6:8 (about 14 % more window at the top rail), N pair 1.5 times wider, fold sources L = 8 um, mirror L = 14 um | 0.198 / 0.137 / 0.236 (300 samples) | 30 pF overshoot up from 51 % to 63 % at tt; with the wider fingers the mirror's delay gave a limit cycle at 2.04 V at slow_cold, so the mirror went back to L = 10 um |
 
-The design is attempt 3 with the first circuit's mirror: 0.244 / 0.154 / 0.240 at slow_cold in
-300 samples, that is 4.1 sigma at the rails. The rail rows stay open with these figures.
+The design is attempt 3 with the first circuit's mirror and N pair: the wider N pair made 20 pF
+ring at slow_cold (230 mV) where the first circuit had been stable. That leaves 0.244 / 0.161 /
+0.264 at slow_cold in 300 samples, 3.8 to 4.1 sigma at the rails, against 0.29 and 0.34 before.
+The rail rows stay open with these figures.
 
 ## Why not further
 
@@ -44,4 +46,6 @@ oscillate, and the long devices of attempt 2 moved the pair's transit frequency 
 MHz (notes/input-area-oscillation.md). The window itself cannot widen much either, because the
 output rests at the window's edge and line.err at slow_hot is already 5.0 to 5.3 mV against
 6.5 mV. Closing the rows needs more tail current at each rail, which is the tail switch planned
-for the light-load overshoot.
+for the light-load overshoot. Doubling the fold current
+instead, to damp the layout's fold nodes, closed the window in 9 of 30 offset samples
+(notes/fold-coupling-limit-cycle.md).
