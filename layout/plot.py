@@ -9,7 +9,8 @@ import klayout.lay as lay
 LAYERS = [("NWell", 31, 0, 0xd0d0ff), ("ThickGateOx", 44, 0, 0xeeeeee),
           ("Activ", 1, 0, 0x30b030), ("pSD", 14, 0, 0xf0c040), ("GatPoly", 5, 0, 0xd02020),
           ("PolyRes", 128, 0, 0x804000), ("Metal1", 8, 0, 0x2060ff), ("Metal2", 10, 0, 0xc040c0),
-          ("Metal3", 30, 0, 0x20c0c0), ("Metal4", 50, 0, 0x909000)]
+          ("Metal3", 30, 0, 0x20c0c0), ("Metal4", 50, 0, 0x909000),
+          ("Metal5", 67, 0, 0x00a060)]
 
 # BLOCK NAMES
 # placed by hand from the layout script's floorplan, in um

@@ -24,8 +24,11 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
 TGO = (44, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
 
 # RULES
 SD_GAP = 0.38  # S/D region between two gates of one diffusion
@@ -94,6 +97,26 @@ class Sheet:
         self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box(METAL3, x - 0.12, y - 0.145, x + 0.12, y + 0.145)
         self.box(METAL4, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
+
+    def via4(self, x, y):
+        self.box(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL4, x - 0.12, y - 0.145, x + 0.12, y + 0.145)
+        self.box(METAL5, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
+
+    def tower(self, x, y, low, high, flat=(), tall=()):
+        """Vias from metal low up to metal high on one spot. The metals between get a pad of the
+        minimum area: square, a bar along x for the levels in flat, or a bar rising from the via
+        for the levels in tall."""
+        vias = {1: self.via1, 2: self.via2, 3: self.via3, 4: self.via4}
+        for level in range(low, high):
+            vias[level](x, y)
+        for level in range(low + 1, high):
+            if level in flat:
+                self.box(METALS[level], x - 0.31, y - 0.12, x + 0.31, y + 0.12)
+            elif level in tall:
+                self.box(METALS[level], x - 0.12, y - 0.12, x + 0.12, y + 0.48)
+            else:
+                self.pad(METALS[level], x, y)
 
     def stack(self, x, y):
         """Via1 and Via2 on one spot, with a Metal2 pad of the minimum area."""
@@ -220,8 +243,6 @@ N_UNITS = {"7": ("M7", "FN1", "VOUT1", "TN"), "a": ("M6a", "FN2A", "VIN", "TN"),
            "b": ("M6b", "FN2B", "VIN", "TN")}
 P_UNITS = {"9": ("M9", "FP1", "VOUT1", "TP"), "a": ("M8a", "FP2A", "VIN", "TP"),
            "b": ("M8b", "FP2B", "VIN", "TP")}
-SOUTH_TRACKS = {"FP2A": 0.3, "FP2B": 0.75}  # split drains over the lower P row, um above it
-UPPER_TRACKS = {"FP2B": 0.02, "FP2A": 0.47}
 N_FINGER = 1.44  # um; the floorplan keeps the N row's top edge where 2.16 um fingers put it
 
 
@@ -265,13 +286,20 @@ def pairs(sheet, x, y):
     pins = {}
 
     # N PAIR
-    # three tracks fit over the 1.44 um fingers; FN2B runs just above them on raised straps
-    for net, height in (("TN", 0.2), ("FN1", 0.65), ("FN2A", 1.1), ("FN2B", 1.55)):
-        if height + 0.145 > north.w:
-            for strip in north.strips(net):
-                strap(sheet, strip, y + north.w - 0.2, y + height + 0.145)
-        track(sheet, net, y + height, north.strips(net))
-        pins[net] = (north.strips(net), y + height)
+    # TN in Metal2 along the lower edge and FN1 in Metal4 over it. The FN2A and FN2B strips get
+    # a Metal2 pad higher up, where their own lines leave for the fold sources.
+    edge, lift = y + 0.2, y + 0.88
+    track(sheet, "TN", edge, north.strips("TN"))
+    pins["TN"] = (north.strips("TN"), edge)
+    for strip in north.strips("FN1"):
+        sheet.tower(strip, lift, 1, 4)
+        sheet.vline(METAL4, strip, edge, lift)
+    for strip in north.strips("FN2A") + north.strips("FN2B"):
+        sheet.via1(strip, lift)
+        sheet.pad(METAL2, strip, lift)
+    sheet.hline(METAL4, edge, north.strips("FN1")[0] - 0.145, north.strips("FN1")[-1] + 0.145)
+    pins["FN"] = {net: north.strips(net) for net in ("FN1", "FN2A", "FN2B")}
+    pins["lift"] = lift
     low = bar(sheet, north, -1, {"VOUT1"}, 0.36)
     # the strap only reaches over the left end, where the feedback lines land
     gates = north.gate_centres("VOUT1")
@@ -285,23 +313,61 @@ def pairs(sheet, x, y):
     middle = bar(sheet, south, 1, {"VOUT1"}, 0.36)
     bar(sheet, upper, -1, {"VOUT1"}, 0.36)
     high = bar(sheet, upper, 1, {"VIN"}, 0.36)
-    # TP joins its strips in Metal4, away from the drain tracks, which holds its wiring under
-    # 20 fF (22.6 fF as a Metal2 track between them)
-    tail = south.y - 0.58
+    below, tail, junction, above = (south.y - 0.5, south.top + 0.12, south.top + 0.68,
+                                    upper.top + 0.49)
+    inside = {south: south.y + 0.36, upper: upper.top + 0.02}
+
+    def spot(strip):
+        # the first drain strip's stacks step right, clear of the bias columns at the left end
+        return strip + 0.69 if strip < shift + 4 else strip
+
+    def rise(strip, height, top, tall=()):
+        if spot(strip) == strip:
+            sheet.tower(strip, height, 1, top, tall=tall)
+            return strip
+        sheet.via1(strip, height)
+        sheet.hline(METAL2, height, strip, spot(strip))
+        sheet.pad(METAL2, spot(strip), height)
+        sheet.tower(spot(strip), height, 2, top)
+        return spot(strip)
+
+    # TP's strips line up in both rows and are joined in Metal2 between them
     for strip in south.strips("TP"):
-        strap(sheet, strip, tail - 0.145, upper.top)
-        sheet.stack(strip, tail)
-        sheet.vline(METAL3, strip, tail - 0.3, tail + 0.3)
-    across(sheet, tail, *south.strips("TP"))
+        strap(sheet, strip, south.y, upper.top)
+    track(sheet, "TP", tail, south.strips("TP"))
     pins["TP"] = (south.strips("TP"), tail)
-    for row, heights in ((south, SOUTH_TRACKS), (upper, UPPER_TRACKS)):
-        for net, height in heights.items():
-            track(sheet, net, row.y + height, row.strips(net))
+
+    # FP1 drops from both rows to Metal4 over TP
     for strip in south.strips("FP1"):
-        strap(sheet, strip, south.y, middle + 0.145)
+        strap(sheet, strip, south.y, junction + 0.145)
     for strip in upper.strips("FP1"):
-        strap(sheet, strip, middle - 0.145, upper.top)
-    track(sheet, "FP1", middle, south.strips("FP1") + upper.strips("FP1"))
+        strap(sheet, strip, junction - 0.145, upper.top)
+    strips = sorted(south.strips("FP1") + upper.strips("FP1"))
+    spots = [rise(strip, junction, 4, tall=(2, 3)) for strip in strips]
+    sheet.hline(METAL4, junction, spots[0] - 0.145, spots[-1] + 0.145)
+    pins["FP1"] = (spots, junction)
+
+    # FP2A in Metal5 under the rows, FP2B in Metal5 over them
+    spots = []
+    for strip in south.strips("FP2A"):
+        strap(sheet, strip, below - 0.145, south.top)
+        spots.append(rise(strip, below, 5))
+    for strip in upper.strips("FP2A"):
+        spots.append(rise(strip, inside[upper], 5))
+        sheet.vline(METAL5, spots[-1], below, inside[upper])
+    sheet.hline(METAL5, below, min(spots) - 0.145, max(spots) + 0.145)
+    pins["FP2A"] = (sorted(spots), below)
+    spots = []
+    for strip in upper.strips("FP2B"):
+        strap(sheet, strip, upper.y, above + 0.145)
+        spots.append(rise(strip, above, 5))
+    pins["FP2B_south"] = []
+    for strip in south.strips("FP2B"):
+        spots.append(rise(strip, inside[south], 5))
+        sheet.vline(METAL5, spots[-1], inside[south], above)
+        pins["FP2B_south"].append((spots[-1], inside[south]))
+    sheet.hline(METAL5, above, min(spots) - 0.145, max(spots) + 0.145)
+    pins["FP2B"] = (sorted(spots), above)
     tie_dummies(sheet, south, -1, (left, right))
     tie_dummies(sheet, upper, 1, (left, right))
 
@@ -358,12 +424,17 @@ def lay(sheet, rows, x, y, gap=0.8):
 SOURCES = "1 ab 1 1 ba 1"
 S_UNITS = {"1": ("M11", "FN1", "VBP", "VDD"), "a": ("M12a", "FN2A", "VBP", "VDD"),
            "b": ("M12b", "FN2B", "VBP", "VDD")}
+FOLD_TRACKS = {"FN1": (0.5, 2), "FN2A": (3.0, 4), "FN2B": (5.5, 2)}  # um above the row, metal
 
 
 def sources(sheet, centre, y, rail):
     row = Row("pmosHV", 6, 8, fingers(SOURCES, S_UNITS, "VDD"))
     row.place(sheet, centre - row.width / 2, y)
-    pins = tracks(sheet, row, {"FN1": 1.5, "FN2A": 3.0, "FN2B": 4.5})
+    pins = {}
+    for net, (height, level) in FOLD_TRACKS.items():
+        for strip in row.strips(net):
+            sheet.tower(strip, y + height, 1, level)
+        pins[net] = (row.strips(net), y + height, level)
     for strip in row.strips("VDD"):
         strap(sheet, strip, y, rail + 0.3)
     centre = bar(sheet, row, -1, {"VBP"}, 0.18)
@@ -383,8 +454,8 @@ P_CASCODES = {"3": ("M13", "X", "VCP", "FN1"), "4": ("M14", "GP", "VCP", "FN2A")
 N_CASCODES = {"3": ("M16", "X", "VCN", "FP1"), "4": ("M17", "GP", "VCN", "FP2A"),
               "5": ("M18", "GN", "VCN", "FP2B")}
 CASCODE_TRACKS = {"X": 0.25, "GP": 0.75, "GN": 1.25}
-P_CASCODE_TRACKS = {"FN1": 1.75, "FN2A": 2.25, "FN2B": 2.75}
-N_CASCODE_TRACKS = {"FP1": 1.75, "FP2A": 2.25, "FP2B": 2.75}
+N_CASCODE_TRACKS = {"FP2B": 1.75, "FP2A": 2.25, "FP1": 2.75}
+CLAMP_VIAS = 1.5  # um above the clamp rows
 
 
 def pband(sheet, x, y):
@@ -438,7 +509,12 @@ def pband(sheet, x, y):
     pins["VCP"] = (gates, low)
 
     # CASCODES
-    pins.update(tracks(sheet, cascodes, {**CASCODE_TRACKS, **P_CASCODE_TRACKS}))
+    # the fold strips rise to Metal5 on the spot and go straight up to the fold sources
+    pins.update(tracks(sheet, cascodes, CASCODE_TRACKS))
+    for net in ("FN1", "FN2A", "FN2B"):
+        for strip in cascodes.strips(net):
+            sheet.tower(strip, y + 2.5, 1, 5)
+    pins["FN"] = ({net: cascodes.strips(net) for net in ("FN1", "FN2A", "FN2B")}, y + 2.5)
     for x0, x1, net, name in cascodes.gates:
         if name == "dummy":
             far = gate_contact(sheet, x0, x1, cascodes.top, 1)
@@ -548,19 +624,24 @@ def nband(sheet, x, top, cascode_x):
         for x0, x1, net, name in row.gates:
             far = gate_contact(sheet, x0, x1, row.y, -1)
             drain = row.strips(net)[0]
-            strap(sheet, drain, far, row.y + N_CASCODE_TRACKS[net] + 0.145, 0.16)
+            strap(sheet, drain, far, row.y + CLAMP_VIAS + 0.145, 0.16)
             sheet.box(METAL1, min(drain, (x0 + x1) / 2) - 0.08, far,
                       max(drain, (x0 + x1) / 2) + 0.08, row.y - 0.09)
-    for row in (clamps, clamp):
-        for net in ("FP1", "FP2A", "FP2B"):
-            for strip in row.strips(net):
-                sheet.via1(strip, row.y + N_CASCODE_TRACKS[net])
+            sheet.via1(drain, row.y + CLAMP_VIAS)
+            sheet.pad(METAL2, drain, row.y + CLAMP_VIAS)
+            pins["clamp " + net] = (drain, row.y + CLAMP_VIAS)
 
     # CASCODES
-    pins.update(tracks(sheet, cascodes, {**CASCODE_TRACKS, **N_CASCODE_TRACKS}))
-    for net in ("FP1", "FP2A", "FP2B"):
-        sheet.hline(METAL2, cascodes.y + N_CASCODE_TRACKS[net],
-                    min(clamps.strips(net) + clamp.strips(net)) - 0.145, cascodes.strips(net)[0])
+    # FP1 and FP2B in Metal2 over the row, FP2A in Metal4 between them
+    pins.update(tracks(sheet, cascodes, CASCODE_TRACKS))
+    pins.update(tracks(sheet, cascodes, {net: N_CASCODE_TRACKS[net] for net in ("FP1", "FP2B")}))
+    height = cascodes.y + N_CASCODE_TRACKS["FP2A"]
+    strips = cascodes.strips("FP2A")
+    for strip in strips:
+        sheet.tower(strip, height, 1, 4, flat=(2,))
+    sheet.hline(METAL4, height, strips[0] - 0.145, strips[-1] + 0.145)
+    pins["FP2A"] = (strips[0], strips[-1], height)
+    pins["strips"] = {net: cascodes.strips(net) for net in ("FP1", "FP2A", "FP2B")}
     low = bar(sheet, cascodes, -1, {"VCN"}, 0.18)
     strap_bar(sheet, cascodes.gate_centres("VCN"), low)
     pins["VCN"] = (cascodes.gate_centres("VCN"), low)
@@ -643,6 +724,7 @@ def resistor(sheet, x, y):
 # WIRING
 # Metal4 lines over the N band and over the P band, y in um; the signal lines keep away from
 # the bias lines to hold their coupling down
+SWITCH = 7.15  # the N fold lines change from Metal3 to Metal5 over the ntap row
 N_WAYS = {"GN": -5.65, "EN": -6.3, "ENB": -6.9, "X": -7.7, "IREF": -8.7, "VCN": -9.5}
 P_WAYS = {"GP": 8.5, "ENB": 10.7, "VCP": 12.5}
 
@@ -662,42 +744,101 @@ def across(sheet, y, *xs):
     sheet.hline(METAL4, y, min(xs) - 0.145, max(xs) + 0.145)
 
 
-def wire(sheet, south, upper, pair, band, fold, base, low, ends, top_rail):
+def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
     cascodes = band["cascodes"]
     pins = {}
 
-    # FOLD NODES AND CASCODE DRAINS
-    # one Metal3 line a net over the cascodes, from the N band to the fold sources
-    lines = dict(zip(("X", "GP", "GN", "FN1", "FN2A", "FN2B", "FP1", "FP2A", "FP2B"),
-                     [cascodes.x0 + 0.66 + 1.5 * step for step in range(9)]))
-    for net in ("X", "GP", "GN", "FN1", "FN2A", "FN2B"):
-        for y in (band[net][2], low[net][2]) if net in low else (band[net][2],):
+    vcn = base["VCN"][0][0] + 1.85
+
+    # CASCODE DRAINS
+    # one Metal3 line a net from the N cascodes to the P cascodes, clear of the fold lines
+    lines = {"X": cascodes.x0 + 0.16, "GP": cascodes.x0 + 8.86, "GN": cascodes.x0 + 11.96}
+    for net in ("X", "GP", "GN"):
+        for y in (band[net][2], low[net][2]):
             sheet.hline(METAL2, y, cascodes.x0, cascodes.x1)
-    for net in ("FP1", "FP2A", "FP2B"):
-        sheet.hline(METAL2, low[net][2], low[net][0] - 0.145, cascodes.x1)
-    for net in ("FN2A", "FN2B"):
-        sheet.hline(METAL2, fold[net][2], fold[net][0], lines[net] + 0.3)
-    sheet.hline(METAL2, pair["FN2A"][1], pair["FN2A"][0][-1], lines["FN2A"] + 0.3)
-    for net in ("FN1", "FN2A", "FN2B"):
-        column(sheet, lines[net], pair[net][1], band[net][2], fold[net][2])
     column(sheet, lines["X"], low["X"][2], band["X"][2], ends=[N_WAYS["X"]])
     column(sheet, lines["GP"], low["GP"][2], band["GP"][2])
     column(sheet, lines["GN"], low["GN"][2], band["GN"][2], ends=[N_WAYS["GN"]])
-    middle = south.top + 0.51
-    column(sheet, lines["FP1"], low["FP1"][2], middle)
-    for net, height in SOUTH_TRACKS.items():
-        sheet.hline(METAL2, south.y + height, south.strips(net)[-1], lines[net] + 0.3)
-        sheet.hline(METAL2, upper.y + UPPER_TRACKS[net], upper.strips(net)[-1], lines[net] + 0.3)
-        column(sheet, lines[net], low[net][2], south.y + height, upper.y + UPPER_TRACKS[net])
 
-    # SPLIT MIRROR AND MIRROR GATE
-    for x, y in base["FP1"]:
-        column(sheet, x, y, middle)
-    for net in ("FP2A", "FP2B"):
-        x, y = base[net][0]
-        height = south.y + SOUTH_TRACKS[net]
-        sheet.hline(METAL2, height, x - 0.145, south.strips(net)[0])
-        column(sheet, x, y, height)
+    # N FOLD NODES
+    # Each FN2A and FN2B strip of the N pair and the FN1 strip under the cascodes rise on a line
+    # of their own, in Metal3 through the P pair and in Metal5 from the ntap row up. Over the P
+    # cascodes a line steps onto the nearest cascode strip of its node, and the other cascode
+    # strips rise alone, so the nodes meet only on their tracks over the fold sources.
+    strips, start = band["FN"]
+    lift = pair["lift"]
+    rising = [("FN1", x) for x in pair["FN"]["FN1"] if cascodes.x0 < x < cascodes.x1]
+    rising += [(net, x) for net in ("FN2A", "FN2B") for x in pair["FN"][net]]
+    ways = {net: [] for net in strips}
+    for net, x in rising:
+        line = x
+        if band["EN"][0] < x < vcn:
+            # halfway between the EN and VCN columns
+            line = (band["EN"][0] + vcn) / 2
+            sheet.hline(METAL2, lift, x, line)
+        sheet.via2(line, lift)
+        sheet.vline(METAL3, line, lift, SWITCH)
+        sheet.tower(line, SWITCH, 3, 5)
+        if cascodes.x0 < line < cascodes.x1:
+            step = min(strips[net], key=lambda strip: abs(strip - line))
+            sheet.hline(METAL5, SWITCH, min(line, step) - 0.145, max(line, step) + 0.145)
+            line = step
+        ways[net].append((line, SWITCH))
+    for net, xs in strips.items():
+        ways[net] += [(x, start) for x in xs if x not in [line for line, _ in ways[net]]]
+    for net, lines_up in ways.items():
+        xs, y, level = fold[net]
+        for x, bottom in lines_up:
+            sheet.vline(METAL5, x, bottom, y)
+            sheet.tower(x, y, level, 5)
+        xs = xs + [x for x, _ in lines_up]
+        sheet.hline(METALS[level], y, min(xs) - 0.145, max(xs) + 0.145)
+
+    # P FOLD NODES
+    # Lines drop from each node's track to the split mirror, the clamps and the N cascodes. The
+    # FP2B lines leave from the stacks in the lower P row.
+    levels = {"FP1": 4, "FP2A": 5, "FP2B": 5}
+
+    def drop(net, x, y):
+        """Metal3 from the node's track straight down to Metal2 at (x, y)."""
+        spots, height = pair[net]
+        if x not in spots:
+            sheet.tower(x, height, 3, levels[net])
+        if not min(spots) < x < max(spots):
+            end = min(spots) if x < min(spots) else max(spots)
+            sheet.hline(METALS[levels[net]], height, min(x, end) - 0.145, max(x, end) + 0.145)
+        sheet.vline(METAL3, x, y, height)
+        sheet.via2(x, y)
+
+    def lower(x, y):
+        """FP2B from the lower-row stack nearest x down to Metal2 at y, then along to x."""
+        source = min(pair["FP2B_south"], key=lambda spot: abs(spot[0] - x))
+        sheet.vline(METAL3, source[0], y, source[1])
+        sheet.via2(source[0], y)
+        sheet.hline(METAL2, y, min(source[0], x), max(source[0], x))
+
+    for net in ("FP1", "FP2A", "FP2B"):
+        for x, y in base[net]:
+            drop(net, x, y)
+    x, y = low["clamp FP1"]
+    line = min(pair["FP1"][0], key=lambda spot: abs(spot - x))
+    drop("FP1", line, y)
+    sheet.hline(METAL2, y, min(line, x), max(line, x))
+    drop("FP2A", *low["clamp FP2A"])
+    lower(*low["clamp FP2B"])
+
+    # the N cascodes are reached at the strips farthest from the lines already crossing there
+    crossing = list(lines.values()) + [x for xs in pair["FN"].values() for x in xs]
+    crossing += pair["FP2A"][0] + [x for x, _ in pair["FP2B_south"]]
+    for net in ("FP1", "FP2A"):
+        y = low[net][2]
+        x = max(low["strips"][net],
+                key=lambda strip: min(abs(strip - other) for other in crossing))
+        drop(net, x, y)
+        crossing.append(x)
+    lower(low["FP2B"][0], low["FP2B"][2])
+
+    # MIRROR GATE
     x, y = base["X"][0]
     sheet.vline(METAL3, x, N_WAYS["X"], y)
     across(sheet, N_WAYS["X"], x, lines["X"])
@@ -719,7 +860,6 @@ def wire(sheet, south, upper, pair, band, fold, base, low, ends, top_rail):
     sheet.vline(METAL3, gates[0], strap_y, P_WAYS["VCP"])
     across(sheet, P_WAYS["VCP"], vcp, gates[0])
     x, y = base["VCN"][0]
-    vcn = x + 1.85
     sheet.hline(METAL2, y, x - 0.145, vcn)
     sheet.hline(METAL2, band["VCN"][2], vcn, band["VCN"][0])
     sheet.pad(METAL2, vcn, band["VCN"][2])
@@ -739,9 +879,11 @@ def wire(sheet, south, upper, pair, band, fold, base, low, ends, top_rail):
     # TAILS
     x = low["TN"][0]
     column(sheet, x, low["TN"][2], pair["TN"][1])
-    x = band["TP"][0] + 2.0
-    sheet.via3(x, pair["TP"][1])
-    column(sheet, x, band["TP"][2], ends=[pair["TP"][1]])
+    # TP rises at the strip over the M10 drains that lies farthest from the N fold lines
+    xs, height = pair["TP"]
+    x = max([x for x in xs if band["TP"][0] < x < band["TP"][1]],
+            key=lambda x: min(abs(x - other) for _, other in rising))
+    column(sheet, x, height, band["TP"][2])
 
     # OUTPUT GATES
     x, y = band["GP_drive"]
@@ -834,7 +976,10 @@ def wire(sheet, south, upper, pair, band, fold, base, low, ends, top_rail):
     sheet.box(METAL2, -1.1, rail - 0.12, 0.1, rail + 0.12)
     pins["VDD"] = (-0.5, 16.0)
     pins["VSS"] = low["VSS"]
+    # the VSS line comes down between two strips of the pairs, clear of their stacks
     x, y = band["VSS"]
+    x = snap(max(strip for strip in south.sd if strip < x) + 1.44)
+    sheet.hline(METAL2, y, band["VSS"][0], x)
     sheet.stack(x, -1.1)
     column(sheet, x, y, ends=[-1.1])
     return pins
@@ -883,7 +1028,7 @@ def build(sheet):
         column(sheet, x, bottom, -1.1, ends=[2.2])
 
     # PORTS
-    pins = wire(sheet, south, upper, pair, band, fold, base, low, ends, top_rail)
+    pins = wire(sheet, south, pair, band, fold, base, low, ends, top_rail)
     sheet.label("VDD", METAL3, *pins["VDD"])
     sheet.label("VSS", METAL1, *pins["VSS"])
     sheet.label("IREF", METAL3, *pins["IREF"])
