@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables decks layout rules plots demo test sweeps loads crossings times clean

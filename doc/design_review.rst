@@ -124,7 +124,8 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
      - Below about 15 pF the loop oscillates (1 pF swings rail to rail at 8.5 MHz at tt), and the
        polarity pair leaves each buffer on about 1 pF during its dead time.
      - blocks the pair
-     - The minimum stable load is recorded at every corner (20 pF). A park input EN was added:
+     - The minimum stable load is recorded at every corner: 20 pF, and
+       30 pF at slow_cold on the extracted layout. A park input EN was added:
        low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
        and the parked supply falls to 4.6 uA.
      - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner

@@ -29,7 +29,7 @@ SOURCES = ["netlist", "benches", "measure", "layout"]  # copied with the configu
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})")
 ROW = re.compile(
-    rf"row (?P<row>[^,]+), (?P<status>[^:]+?) on the (?P<netlist>\S+): (?P<value>{NUMBER})"
+    rf"row (?P<row>[^,]+), (?P<status>[^:]+?)(?: on the (?P<netlist>\S+))?: (?P<value>{NUMBER})"
     rf"(?: (?P<unit>[^\s(]+))? \(at (?P<bound>most|least) (?P<limit>{NUMBER})\) "
     rf"at (?P<corner>\S+)(?: (?P<at>[^;]+))?(?:; .*)?")
 UNMEASURED = re.compile(r"row (?P<row>[^,]+), not measured: .*?(?:: at \S+(?: (?P<at>[^,:]+))?, .*)?")

@@ -7,8 +7,9 @@ in the current-summing stage keep both push-pull output stages off at rest, and 
 between the two output nodes compensates the loop together with the column load. There is no
 Miller capacitor and no trim.
 
-The buffer is a first cut on the schematic. It is not drawn yet, and the Verilog-A model, the
-polarity-switched pair and its sequencer are still to come (see `signoff/pending`).
+The buffer is drawn by a gdstk script, and every row of the specification is judged on its
+extracted netlist. The Verilog-A model, the polarity-switched pair and its sequencer are still
+to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -22,8 +23,9 @@ polarity-switched pair and its sequencer are still to come (see `signoff/pending
   VIN (DAC tap) -------->| wc_inpair   |---->|   wc_sum    |---->|  wc_out  |----+
                 +------->| N and P     | fold| sources,    | GN  | 2 stages |    |
                 |        | pairs, clamp|     | cascodes,   |---->|  + RC    |    |
-                |        +-------------+     | mirror      |     +----+-----+    |
-                |                            +-------------+          |          |
+                |        +------^------+     | mirror      |     +----+-----+    |
+                |               |            +------^------+          |          |
+                |        EN --> wc_park ------------+ (GP, GN)        |          |
                 +-----------------------------------------------------|----------+
                                                                  VOUT |
                                                                 column load
@@ -32,69 +34,92 @@ polarity-switched pair and its sequencer are still to come (see `signoff/pending
 | cell | contents | ports |
 |---|---|---|
 | wc_bias | reference diode M1, P diode M3, cascode biases | IREF VBP VCN VCP VDD VSS |
-| wc_inpair | N pair M5 to M7, P pair M8 to M10, P tail clamp | INP INN VBN VBP VCP FN1 FN2A FN2B FP1 FP2A FP2B VDD VSS |
+| wc_inpair | N pair M5 to M7, P pair M8 to M10, P tail clamp, tail park switches | INP INN VBN VBP VCP FN1 FN2A FN2B FP1 FP2A FP2B EN ENB VDD VSS |
 | wc_sum | sources M11/M12, cascodes M13 to M18, mirror M19/M20, fold node clamps | FN1 FN2A FN2B FP1 FP2A FP2B VBP VCP VCN GP GN VDD VSS |
 | wc_out | first stage M21/M22, second stage M23/M24 (m = 8), RC 10 kohm | GP GN VOUT1 VOUT VDD VSS |
-| wc_wires | estimated wire capacitance on the top-level nets, schematic runs only | VIN VOUT1 GP GN FN1 FN2A FN2B FP1 FP2A FP2B VSS |
-| wisp_column | the blocks above | VDD VSS IREF VIN VOUT |
+| wc_park | EN inverter and the switches that hold GP at VDD and GN at VSS | EN ENB GP GN VDD VSS |
+| wisp_column | the blocks above | VDD VSS IREF VIN VOUT EN |
 
 Each comparator path has its own fold node, so the split nodes FN2A/FN2B and FP2A/FP2B appear
-as ports. The skew that keeps both output stages off at rest sits in the split input halves
-(M6a/M6b are 35 and 45 units of M7's 80, M8a/M8b are 43 and 37 of M9's 80), which gives a
-window of about 9 mV at every input level. The reasons are in doc/design_review.rst and notes/.
+as ports. The skew that keeps both output stages off at rest sits in the split input halves: M6a
+and M6b are 6 and 8 fingers against M7's 14, M8a and M8b 14 and 12 against M9's 26. That gives a
+window of 8.7 to 12.4 mV at every input level and corner. The reasons are in doc/design_review.rst
+and notes/.
 
-IREF is a 1 uA current into the pin, fed from VDD, so quiescent current is the whole draw from
-VDD including the reference.
+## Pins
+
+| pin | level | use |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | supply, -20 to 85 C |
+| IREF | 1 uA into the pin, fed from VDD | bias; counted in the quiescent current |
+| VIN | 0 V to VDD | DAC tap |
+| VOUT | 0.05 V to VDD - 0.05 V | column, stable from 30 pF (20 pF but at slow_cold) up to 1000 pF tested |
+| EN | 3.3 V logic, high to operate | low parks the buffer: both output stages off, VOUT floating, input tails open |
 
 ## Results
 
-Figures from the whole `signoff run signoff/wisp_column.toml` of 2026-12-24, on the schematic
-with wc_wires, nominal devices unless sampled. Nothing is from an extracted layout or the model
-yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C),
+The figures below come from the whole `signoff run signoff/wisp_column.toml` of 2026-12-25 at
+commit feb05c2, on the extracted layout (Magic, capacitance only) of the drawn buffer, nominal
+devices unless sampled. The comparator window alone runs open loop on the block schematics, as a
+design aid. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C),
 fast_hot (ff, 3.6 V, 85 C).
 
 | row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, 30 pF | line.err_mv | 6.5 mV | 4.04 | | | | met |
-| function_tt, 600 pF | line.err_mv | 6.5 mV | 4.18 | | | | met |
-| function, 30 pF | line.err_mv | 6.5 mV | 4.04 | 3.67 | 4.55 | 2.10 | met |
-| function, 600 pF | line.err_mv | 6.5 mV | 4.18 | 3.96 | 4.70 | 2.09 | met |
-| iq | iq.max_ua | 8 uA | 6.71 | | | | met |
-| iq_stretch | iq.max_ua | 4 uA | 6.71 | | | | missed (stretch) |
-| settle, 600 pF | settle.t_us | 6 us | 3.66 | 3.46 | 4.77 | 3.95 | met |
+| function_tt, 30 / 600 pF | line.err_mv | 6.5 mV | 4.51 / 4.62 | | | | met |
+| function, 30 pF | line.err_mv | 6.5 mV | 4.51 | 4.22 | 4.63 | 2.54 | met |
+| function, 600 pF | line.err_mv | 6.5 mV | 4.62 | 4.23 | 5.44 | 3.46 | met |
+| iq | iq.max_ua | 8 uA | 5.91 | | | | met |
+| iq_stretch | iq.max_ua | 4 uA | 5.91 | | | | missed (stretch) |
+| settle, 600 pF | settle.t_us | 6 us | 3.66 | 3.45 | 4.73 | 4.05 | met |
 | settle_stretch | settle.t_us | 3 us | 3.66 | | | | missed (stretch) |
-| tracking | track.err_mv | 6.5 mV | 3.90 | 3.72 | 3.54 | 2.17 | met |
-| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | 9.29 | | | | met |
-| overshoot, 30 pF | steps.overshoot_pct | 20 % | 51.3 | 51.2 | 42.6 | 71.3 | pending |
-| overshoot, 1000 pF | steps.overshoot_pct | 20 % | 0.01 | 0.00 | 0.03 | 0.14 | met |
-| stability, 30 pF | steps.ring_mv | 2 mV | 0.42 | 0.01 | 1.22 | 0.00 | met |
-| stability, 1000 pF | steps.ring_mv | 2 mV | 0.12 | 0.01 | 0.32 | 1.48 | met |
-| model_agreement | model.agree_pct | 15 % | | | | | pending, no model |
-| model_settle | model.settle_us | 6 us | | | | | pending, no model |
+| tracking | track.err_mv | 6.5 mV | 4.05 | 4.20 | 5.76 | 2.76 | met |
+| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | 9.02 | | | | met |
+| overshoot, 30 pF | steps.overshoot_pct | 20 % | 43.6 | 45.4 | 24.9 | 70.6 | pending |
+| overshoot, 1000 pF | steps.overshoot_pct | 20 % | 0.01 | 0.00 | 0.02 | 0.10 | met |
+| stability, 30 pF | steps.ring_mv | 2 mV | 0.29 | 0.00 | 0.76 | 0.00 | met |
+| stability, 1000 pF | steps.ring_mv | 2 mV | 0.06 | 0.00 | 0.19 | 1.08 | met |
+| model_agreement, model_settle | model.* | | | | | | pending, no model |
 | pair_function | pair.err_mv | 6.5 mV | | | | | pending, no pair |
 | logic_bench, logic_reset, flow rows | | | | | | | pending, no sequencer |
 
-The project adds its own rows. offset_rest holds the settled supply current of every offset
-sample to 8 uA, so a buffer whose comparator window closes under mismatch fails (worst sample
-6.82 uA). The window_spread rows hold the open-loop comparator window's sigma over mean to 0.2
-in 30 samples. From `signoff sim signoff/wisp_column.toml comparator --corner tt --samples 30`
-the spread is 0.27 at 0.1 V, 0.19 at mid-scale and 0.30 at VDD - 0.1 V, so the rail rows are
-pending.
+The drawn configuration, `signoff run signoff/wisp_column_drawn.toml` of the same commit, passes
+the kit's DRC and LVS, extracts 437 fF of wiring and meets iq_drawn with 5.91 uA at tt. The
+buffer takes 3,325.5 um2 (90.9 by 36.6 um), over the plan's 3,000 um2 budget: the 28-finger N
+pair row and the fold source row set the width. The project's own rule script finds an LU.b
+margin of 14.3 um and a wide-line space margin of 0.14 um. The layout is in doc/layout.png.
 
-| comparator window, nominal devices | 0.1 V | VDD/2 | VDD - 0.1 V |
-|---|---|---|---|
-| tt (mV) | 9.36 | 8.86 | 8.15 |
-| fast_hot (mV) | 10.7 | 10.3 | 9.46 |
+The project adds its own rows, judged in the same run:
 
-Recorded runs outside CI are in runs/: `rc_damping.csv` (RC against overshoot at 30 pF,
-settling at slow_hot, and IREF at 0.5 uA) and `bench_times.csv` (wall time of every bench run).
+| row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | 6.03 | | | | met |
+| window_spread_low, 30 samples | sigma/mean of the window at 0.1 V | 0.2 | 0.233 | 0.261 | 0.200 | 0.214 | pending |
+| window_spread_mid, 30 samples | same at VDD/2 | 0.2 | 0.146 | 0.163 | 0.124 | 0.133 | met |
+| window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | 0.219 | 0.244 | 0.186 | 0.211 | pending |
+| powerup_level, 30 / 600 pF | powerup.err_mv | 6 mV | 0.15 / 4.62 | 0.23 / 4.23 | 0.90 / 5.19 | 2.57 / 2.57 | met |
+| powerup_iq, 30 / 600 pF | powerup.iq_ua | 8 uA | 5.84 / 5.90 | 5.73 / 5.79 | 5.79 / 5.84 | 6.01 / 6.01 | met |
+| park_hold | park.pp_mv | 2 mV | 0.16 | 0.14 | 0.16 | 0.47 | met |
+| park_iq | park.iq_ua | 8 uA | 3.99 | 3.94 | 3.99 | 4.07 | met |
+| park_settle, 600 pF | park.t_us | 6 us | 2.98 | 3.86 | 4.96 | 2.72 | met |
+
+The window spread per corner comes from `signoff sim signoff/wisp_column.toml comparator --corner
+CORNER` at the same commit. In 300 samples at slow_cold it is 0.244, 0.161 and 0.264, so the
+window stays open at the rails by 3.8 to 4.1 sigma (notes/window-spread.md). The nominal window
+is 9.7, 10.1 and 10.4 mV at tt and 8.7, 8.9 and 9.2 mV at slow_cold.
+
+The minimum stable load, the overshoot of each 30 pF step and the crossings of the operating
+range are recorded outside CI in runs/ (see below), on the extracted layout at commit feb05c2.
+At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wcs passives, and
+slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
 
 ## Tools
 
 The project needs ngspice with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design
-machines. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`.
+KLayout's Python (`$PYTHON_EXE`) for the kit's PCells, Python 3 with NumPy, pytest and gdstk, and
+`signoff`, the sign-off command installed on the design machines. Only a run whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 ## Use
 
@@ -102,12 +127,29 @@ everything that failed stands in `signoff/pending`.
 |---|---|
 | `make tables` | gm/ID, ID/W, fT, gds and output-gate delay tables into build/tables |
 | `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp |
+| `make layout` | draws the buffer into build/gds/wisp_column.gds |
+| `make rules` | measures LU.b and the wide-line spaces on that GDS |
+| `make plots` | redraws doc/layout.png |
 | `make demo` | settling time and line error into 600 pF at typical |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
-| `make sweeps` | RC and IREF sweep, written to runs/rc_damping.csv (about 8 minutes) |
+| `make test` | the rule script, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
+| `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
+| `make loads` | steps at 1 to 30 pF at every corner and the 30 pF overshoot of each step, into runs/ |
+| `make crossings` | line, comparator, steps and park at the crossings of the operating range, into runs/ |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
+
+## Recorded runs
+
+| file | made by | contents |
+|---|---|---|
+| runs/stable_load.csv | `make loads` | steps bench at 1, 3, 10, 20 and 30 pF at every corner, extracted layout |
+| runs/overshoot_steps.csv | `make loads` | overshoot of each 20 mV step into 30 pF, per level, direction and corner |
+| runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs and fast_wcs |
+| runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
+| runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
+| runs/bench_times.csv | `make times` | wall time of every bench run of the last whole signoff run |
+| runs/ci_time.md | by hand | wall time of the whole CI run on a clean clone |
 
 ## Layout of the repository
 
@@ -116,9 +158,10 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | netlist/ | one hand-written subcircuit a block |
 | benches/ | ngspice decks, the DAC tap and the IREF source |
 | measure/ | settling time, settled levels and step measurements read by the benches |
+| layout/ | the gdstk layout script, the PCell helper, the picture and the rule script |
 | sizing/ | the table sweeps |
-| signoff/ | configuration, the locked limits' copy and the pending list |
-| tests/ | pytest for measure/, test cases and the planted fault |
+| signoff/ | configurations, the locked limits' copies and the pending list |
+| tests/ | pytest for measure/ and the rule script, test cases and the planted faults |
 | runs/ | recorded sweeps and their scripts |
-| doc/ | design review |
+| doc/ | design review and the layout picture |
 | notes/ | design failures, with cause and fix |
