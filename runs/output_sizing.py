@@ -2,14 +2,13 @@ import argparse
 import csv
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from runs.schematic import schematic_config  # noqa: E402
+from runs.schematic import printed, schematic_config, simulate  # noqa: E402
 WORK = ROOT / "build" / "sweeps"
 # M23 widths; M21, M22 and M24 keep their ratios to it (m = 8, nmos half the pmos)
 WIDTHS_UM = [16, 12, 8, 6, 4]
@@ -40,18 +39,6 @@ def prepare(width_um):
     return config
 
 
-def simulate(config, bench, corner, at):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--at", at]
-    # a missed row exits non-zero, which is a result here; a run with no figure is caught below
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return result.stdout + result.stderr
-
-
-def printed(output, figure):
-    match = re.search(rf"\b{figure}=([-+0-9.eE]+)", output)
-    if match is None:
-        raise SystemExit(f"output_sizing: {figure} not printed:\n{output}")
-    return float(match.group(1))
 
 
 def main():
@@ -66,15 +53,15 @@ def main():
         settle = simulate(config, "settle", "slow_hot", "cload=600p")
         steps = simulate(config, "steps", "tt", "cload=30p")
         row = {"m23_w_um": width_um,
-               "settle_slow_hot_us": printed(settle, "t_us"),
-               "settle_rise_us": printed(settle, "t_rise_us"),
-               "settle_fall_us": printed(settle, "t_fall_us"),
-               "overshoot_30p_tt_pct": printed(steps, "overshoot_pct")}
+               "settle_slow_hot_us": printed(settle, "t_us", "output_sizing"),
+               "settle_rise_us": printed(settle, "t_rise_us", "output_sizing"),
+               "settle_fall_us": printed(settle, "t_fall_us", "output_sizing"),
+               "overshoot_30p_tt_pct": printed(steps, "overshoot_pct", "output_sizing")}
         rows.append(row)
         print(row, flush=True)
 
     with open(args.out, "w", newline="") as handle:
-        handle.write("# written by runs/output_sizing.py (make sweeps) from signoff sim runs on the schematic;\n")
+        handle.write("# written by runs/output_sizing.py (make sweeps) from signoff sim runs on the schematic, without wire loads;\n")
         handle.write("# M21, M22 and M24 are 1/8, 1/16 and 1/2 of M23's width\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()

@@ -2,7 +2,6 @@ import argparse
 import csv
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.steps import overshoot  # noqa: E402
 from measure.waveform import edges, load  # noqa: E402
-from runs.schematic import schematic_config  # noqa: E402
+from runs.schematic import printed, schematic_config, simulate  # noqa: E402
 
 WORK = ROOT / "build" / "sweeps"
 LENGTHS_UM = [420, 560, 700, 840]  # rsil 0.5 um wide: about 6, 8, 10 and 12 kohm
@@ -35,21 +34,6 @@ def prepare(length_um):
     return name, config
 
 
-def simulate(config, bench, corner, at):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
-    for setting in at.split():
-        command += ["--at", setting]
-    # signoff sim exits non-zero on a missed row, which is expected here; a run that printed
-    # no figure is caught by printed()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return result.stdout + result.stderr
-
-
-def printed(output, figure):
-    match = re.search(rf"\b{figure}=([-+0-9.eE]+)", output)
-    if match is None:
-        raise SystemExit(f"rc_damping: {figure} not printed:\n{output}")
-    return float(match.group(1))
 
 
 def low_overshoots(name, corner, at):
@@ -82,12 +66,12 @@ def main():
             up, down = low_overshoots(name, corner, at)
             row = {"rc_length_um": length_um, "corner": corner, "iref": iref,
                    "overshoot_low_up_pct": round(up, 2), "overshoot_low_down_pct": round(down, 2),
-                   "overshoot_worst_pct": printed(output, "overshoot_pct")}
+                   "overshoot_worst_pct": printed(output, "overshoot_pct", "rc_damping")}
             if corner == "tt":
-                row["iq_ua"] = printed(simulate(config, "iq", "tt", f"iref={iref}"), "max_ua")
+                row["iq_ua"] = printed(simulate(config, "iq", "tt", f"iref={iref}"), "max_ua", "rc_damping")
             if iref == "1u":
                 if settle is None:
-                    settle = printed(simulate(config, "settle", "slow_hot", "cload=600p"), "t_us")
+                    settle = printed(simulate(config, "settle", "slow_hot", "cload=600p"), "t_us", "rc_damping")
                 row["settle_slow_hot_us"] = settle
             rows.append(row)
             print(row, flush=True)

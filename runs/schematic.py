@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,3 +20,20 @@ def schematic_config(name, netlist):
     if count == 0:
         raise SystemExit(f"{PROJECT_CONFIG}: no schematic in netlist/")
     return f'name = "{name}"\n' + text
+
+
+def simulate(config, bench, corner, settings):
+    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), bench, "--corner", corner]
+    for setting in settings.split():
+        command += ["--at", setting]
+    # a missed row exits non-zero, which is a result here; a run that printed no figure is
+    # caught by printed()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def printed(output, figure, program):
+    match = re.search(rf"\b{figure}=([-+0-9.eE]+)", output)
+    if match is None:
+        raise SystemExit(f"{program}: {figure} not printed:\n{output}")
+    return float(match.group(1))
