@@ -9,7 +9,7 @@ xm6a FN2A INP TN VSS sg13_hv_nmos w=8.64u l=2.5u ng=6       ; 6 fingers, the GP 
 xm6b FN2B INP TN VSS sg13_hv_nmos w=11.52u l=2.5u ng=8      ; 8 fingers, the GN comparator's half
 
 * P PAIR
-xm10 TP VBP TPS VDD sg13_hv_pmos w=24u l=4u ng=4           ; 2 uA, W/L twice M3's at half its L to save area
+xm10 TP VBP TPS VDD sg13_hv_pmos w=24u l=4u ng=4           ; 2 uA, W/L four times M3's at half its L to save area
 xm10e TPS ENB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1        ; park: opens the P tail at the rail, under 1 mV drop
 xm9 FP1 INN TP VDD sg13_hv_pmos w=20.02u l=2.5u ng=26        ; 26 fingers of 0.77 um, 50 um2, gm/ID 15
 xm8a FP2A INP TP VDD sg13_hv_pmos w=10.78u l=2.5u ng=14     ; 14 fingers, the GP comparator's half
