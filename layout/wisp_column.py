@@ -29,6 +29,10 @@ METAL5 = (67, 0)
 TGO = (44, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+CUTS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+# half sizes (x, y) of the metal below and above each cut, um
+ENCLOSURES = {1: ((0.105, 0.145), (0.145, 0.12)), 2: ((0.145, 0.12), (0.12, 0.145)),
+              3: ((0.12, 0.145), (0.145, 0.12)), 4: ((0.12, 0.145), (0.145, 0.12))}
 
 # RULES
 SD_GAP = 0.38  # S/D region between two gates of one diffusion
@@ -83,33 +87,30 @@ class Sheet:
 
     # VIAS
 
+    def via(self, level, x, y):
+        """The cut from Metal level to the one above, with both metals' minimum enclosure."""
+        self.box(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal, (dx, dy) in zip((METALS[level], METALS[level + 1]), ENCLOSURES[level]):
+            self.box(metal, x - dx, y - dy, x + dx, y + dy)
+
     def via1(self, x, y):
-        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        self.box(METAL2, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
+        self.via(1, x, y)
 
     def via2(self, x, y):
-        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL2, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
-        self.box(METAL3, x - 0.12, y - 0.145, x + 0.12, y + 0.145)
+        self.via(2, x, y)
 
     def via3(self, x, y):
-        self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL3, x - 0.12, y - 0.145, x + 0.12, y + 0.145)
-        self.box(METAL4, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
+        self.via(3, x, y)
 
     def via4(self, x, y):
-        self.box(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL4, x - 0.12, y - 0.145, x + 0.12, y + 0.145)
-        self.box(METAL5, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
+        self.via(4, x, y)
 
     def tower(self, x, y, low, high, flat=(), tall=()):
         """Vias from metal low up to metal high on one spot. The metals between get a pad of the
         minimum area: square, a bar along x for the levels in flat, or a bar rising from the via
         for the levels in tall."""
-        vias = {1: self.via1, 2: self.via2, 3: self.via3, 4: self.via4}
         for level in range(low, high):
-            vias[level](x, y)
+            self.via(level, x, y)
         for level in range(low + 1, high):
             if level in flat:
                 self.box(METALS[level], x - 0.31, y - 0.12, x + 0.31, y + 0.12)

@@ -1,15 +1,13 @@
 import argparse
 import csv
 import re
-import shutil
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from runs.schematic import printed, schematic_config, simulate  # noqa: E402
-WORK = ROOT / "build" / "sweeps"
+from runs.schematic import WORK, copy_netlist, printed, schematic_config, simulate  # noqa: E402
 # M23 widths; M21, M22 and M24 keep their ratios to it (m = 8, nmos half the pmos)
 WIDTHS_UM = [16, 12, 8, 6, 4]
 SHARES = {"xm21": 1 / 8, "xm22": 1 / 16, "xm23": 1, "xm24": 1 / 2}
@@ -18,9 +16,7 @@ DEVICE = re.compile(r"^(xm2[1-4])( \S+ \S+ \S+ \S+ \S+ w=)[0-9.]+u( l=\S+ ng=)\d
 
 def prepare(width_um):
     name = f"out_{width_um:g}u"
-    folder = WORK / name
-    shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(ROOT / "netlist", folder / "netlist")
+    folder = copy_netlist(name)
     cell = folder / "netlist" / "wc_out.sp"
 
     # fingers of 2 um at most and 0.5 um at least

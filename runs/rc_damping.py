@@ -1,7 +1,6 @@
 import argparse
 import csv
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -10,9 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.steps import overshoot  # noqa: E402
 from measure.waveform import edges, load  # noqa: E402
-from runs.schematic import printed, schematic_config, simulate  # noqa: E402
+from runs.schematic import WORK, copy_netlist, printed, schematic_config, simulate  # noqa: E402
 
-WORK = ROOT / "build" / "sweeps"
 LENGTHS_UM = [420, 560, 700, 840]  # rsil 0.5 um wide: about 6, 8, 10 and 12 kohm
 LEVEL_LOW = 0.15  # steps that start or end below this are the 0.1 V ones
 
@@ -20,9 +18,7 @@ LEVEL_LOW = 0.15  # steps that start or end below this are the 0.1 V ones
 
 def prepare(length_um):
     name = f"rc_{length_um}u"
-    folder = WORK / name
-    shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(ROOT / "netlist", folder / "netlist")
+    folder = copy_netlist(name)
     cell = folder / "netlist" / "wc_out.sp"
     text, count = re.subn(r"(xrc VOUT1 VOUT VSS rsil w=0.5u l=)\S+", rf"\g<1>{length_um}u", cell.read_text())
     if count != 1:

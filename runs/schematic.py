@@ -1,10 +1,20 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT_CONFIG = ROOT / "signoff" / "wisp_column.toml"
+WORK = ROOT / "build" / "sweeps"
 DRAWN = re.compile(r'^(layout|parasitics) = .*\n', re.MULTILINE)
+
+
+def copy_netlist(name):
+    """A fresh copy of netlist/ under build/sweeps/NAME, for a sweep to edit."""
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT / "netlist", folder / "netlist")
+    return folder
 
 
 def schematic_config(name, netlist):

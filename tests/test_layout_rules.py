@@ -223,7 +223,7 @@ def test_missing_file(run_cli):
 
 
 def test_garbled_file(run_cli):
-    result = run_cli("layout.rules", CASES / "rules_garbled.gds", "--top", "TOP")
+    result = run_cli("layout.rules", CASES / "rules_garbled_layout.bin", "--top", "TOP")
 
     assert result.returncode == 2
     assert result.stdout == ""
