@@ -33,6 +33,8 @@ demo:
 
 test: rules
 	$(PYTHON) -m pytest -q tests
+	@echo "signoff/pending: what is unmet or not built yet, a row each"
+	@cat signoff/pending
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -1,0 +1,12 @@
+# Wall time of the whole CI run
+
+Written by hand from the run below; no generator.
+
+| date | commit | how | result | wall time |
+|---|---|---|---|---|
+| 2026-12-25 | 1954b79 | `git clone` of main into /tmp, then `env HOME=$(mktemp -d) sh .ci/run`, timed with `date +%s` around it | exit 0: 166 tests passed, SIGNOFF OPEN wisp_column (spec 14 of 25 items passed, faults 1 of 1; every failure on signoff/pending), SIGNOFF PASS wisp_column_drawn | 243 s |
+
+Parts of that run, as signoff printed them: the wisp_column spec check 153 s and its faults check 24 s; the wisp_column_drawn spec check 38 s, DRC 6 s, LVS 1 s, extraction 1 s, faults 2 s.
+The limit for the whole CI run is 30 minutes.
+
+The commit after 1954b79 adds only this file and two lines of the Makefile's test target that print signoff/pending; those two lines were checked with `make -n test` and not by a second whole run.
