@@ -35,8 +35,6 @@ def prepare(width_um):
     return config
 
 
-
-
 def main():
     parser = argparse.ArgumentParser(description="Output device width against settling at slow_hot")
     parser.add_argument("--out", default=str(ROOT / "runs" / "output_sizing.csv"))

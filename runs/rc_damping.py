@@ -15,7 +15,6 @@ LENGTHS_UM = [420, 560, 700, 840]  # rsil 0.5 um wide: about 6, 8, 10 and 12 koh
 LEVEL_LOW = 0.15  # steps that start or end below this are the 0.1 V ones
 
 
-
 def prepare(length_um):
     name = f"rc_{length_um}u"
     folder = copy_netlist(name)
@@ -28,8 +27,6 @@ def prepare(length_um):
     config = WORK / f"{name}.toml"
     config.write_text(schematic_config(name, folder / "netlist"))
     return name, config
-
-
 
 
 def low_overshoots(name, corner, at):
