@@ -9,4 +9,4 @@ Written by hand from the run below; no generator.
 Parts of that run, as signoff printed them: the wisp_column spec check 153 s and its faults check 24 s; the wisp_column_drawn spec check 38 s, DRC 6 s, LVS 1 s, extraction 1 s, faults 2 s.
 The limit for the whole CI run is 30 minutes.
 
-The commits after 1954b79 add only this file, the area_budget row of signoff/pending and two lines of the Makefile's test target that print signoff/pending; those lines were checked with `make -n test`, `signoff validate` and pytest, and not by a second whole run.
+The commits after 1954b79 add only this file, the area_budget row of signoff/pending, two lines of the Makefile's test target that print signoff/pending, and the removal of blank lines in runs/rc_damping.py and runs/output_sizing.py. They were checked with `make -n test`, `signoff validate`, py_compile and pytest, and not by a second whole run.
