@@ -22,8 +22,9 @@ layout:
 rules: layout
 	$(PYTHON) -m layout.rules build/gds/wisp_column.gds --top wisp_column
 
-# picture of the drawn buffer for the documents
+# the datasheet's curves from signoff sim runs at this commit, and the picture of the drawn buffer
 plots: layout
+	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/plot.py build/gds/wisp_column.gds doc/layout.png
 
 # settling time and line error into 600 pF at typical, from the DAC tap
