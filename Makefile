@@ -2,9 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout rules plots demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout logic rules plots demo test sweeps loads crossings times clean
 
-all: tables layout
+all: tables layout logic
 
 tables:
 	$(PYTHON) -m sizing.sweep
@@ -17,6 +17,16 @@ decks:
 # the drawn buffer, never committed
 layout:
 	$(PYTHON) layout/wisp_column.py build/gds/wisp_column.gds
+
+# pol_seq synthesised on the kit's typical cells, and as an ngspice subcircuit of those cells
+logic: build/logic/pol_seq.spice
+
+build/logic/pol_seq.v: rtl/pol_seq.sv flow/synth.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+build/logic/pol_seq.spice: build/logic/pol_seq.v flow/gate_spice.py
+	$(PYTHON) -m flow.gate_spice build/logic/pol_seq.v --top pol_seq -o $@
 
 # LU.b and the wide-line spaces measured on the drawn buffer
 rules: layout
@@ -31,7 +41,7 @@ demo:
 	signoff sim signoff/wisp_column.toml settle --corner tt
 	signoff sim signoff/wisp_column.toml line --corner tt --at cload=600p
 
-test: rules
+test: rules logic
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending: what is unmet or not built yet, a row each"
 	@cat signoff/pending
