@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic rules plots demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout logic seq_bench seq_reset rules plots demo test sweeps loads crossings times clean
 
 all: tables layout logic
 
@@ -27,6 +27,26 @@ build/logic/pol_seq.v: rtl/pol_seq.sv flow/synth.tcl
 
 build/logic/pol_seq.spice: build/logic/pol_seq.v flow/gate_spice.py
 	$(PYTHON) -m flow.gate_spice build/logic/pol_seq.v --top pol_seq -o $@
+
+# the sequencer's testbench and reset test, on the RTL and on the netlist with the kit's cell models;
+# each run has its own folder under signoff
+TB_DIR = $(or $(SIGNOFF_DIR),build/tb)
+CELL_MODELS = $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+seq_bench_sources = tb/seq_bench.sv tb/pair_model.sv
+seq_reset_sources = tb/seq_reset.sv
+
+# The kit's cell models draw a "sorry" from Icarus for every edge path with ifnone, so the
+# compiler's messages go to a log that is shown only when it fails.
+seq_bench seq_reset: build/logic/pol_seq.v
+	@mkdir -p $(TB_DIR)
+	@echo "$@: RTL"
+	@iverilog -g2012 -o $(TB_DIR)/$@_rtl.vvp $($@_sources) rtl/pol_seq.sv 2> $(TB_DIR)/$@_rtl.log \
+		|| { cat $(TB_DIR)/$@_rtl.log; exit 1; }
+	@vvp -n $(TB_DIR)/$@_rtl.vvp
+	@echo "$@: gate-level netlist"
+	@iverilog -g2012 -o $(TB_DIR)/$@_gate.vvp $($@_sources) build/logic/pol_seq.v $(CELL_MODELS) \
+		2> $(TB_DIR)/$@_gate.log || { cat $(TB_DIR)/$@_gate.log; exit 1; }
+	@vvp -n $(TB_DIR)/$@_gate.vvp
 
 # LU.b and the wide-line spaces measured on the drawn buffer
 rules: layout
