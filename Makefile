@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic seq_bench seq_reset rules plots demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout logic seq_bench seq_reset seq_flow rules plots demo test sweeps loads crossings times clean
 
 all: tables layout logic
 
@@ -47,6 +47,10 @@ seq_bench seq_reset: build/logic/pol_seq.v
 	@iverilog -g2012 -o $(TB_DIR)/$@_gate.vvp $($@_sources) build/logic/pol_seq.v $(CELL_MODELS) \
 		2> $(TB_DIR)/$@_gate.log || { cat $(TB_DIR)/$@_gate.log; exit 1; }
 	@vvp -n $(TB_DIR)/$@_gate.vvp
+
+# pol_seq through the stock OpenROAD flow into build/flow, with the kit's DRC of its GDS
+seq_flow:
+	$(PYTHON) -m flow.run_flow
 
 # LU.b and the wide-line spaces measured on the drawn buffer
 rules: layout
