@@ -8,8 +8,8 @@ between the two output nodes compensates the loop together with the column load.
 Miller capacitor and no trim.
 
 The buffer is drawn by a gdstk script, and every row of the specification is judged on its
-extracted netlist. The Verilog-A model, the polarity-switched pair and its sequencer are still
-to come (see `signoff/pending`).
+extracted netlist. The polarity-switched pair's sequencer, pol_seq, is synthesised on the kit's
+standard cells. The Verilog-A model and the pair itself are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -46,6 +46,30 @@ and M6b are 6 and 8 fingers against M7's 14, M8a and M8b 14 and 12 against M9's 
 window of 8.7 to 12.4 mV at every input level and corner. The reasons are in doc/design_review.rst
 and notes/.
 
+## Sequencer
+
+pol_seq drives the pair's EN and POL from the display controller's line strobe. It runs on the
+kit's standard cells at 1.2 V (VDDC), and only EN and pol_q cross to 3.3 V, where the four gate
+drives are decoded (straight = EN and not POL, crossed = EN and POL).
+
+| port | direction | use |
+|---|---|---|
+| clk | in | line clock, 5 MHz in the benches |
+| rst_n | in | asynchronous reset, released through a two-stage synchroniser |
+| ld | in | line strobe, synchronous to clk |
+| pol | in | polarity of the next line |
+| en | out | high connects the buffers to the columns |
+| pol_q | out | polarity in use: low straight, high crossed |
+
+A strobe sampled at clock edge k drops EN at k. pol_q takes POL at k + 1 and EN rises at k + 2,
+so both paths are off for two cycles (400 ns at 5 MHz) and pol_q never changes within a cycle
+of an EN edge. A strobe inside the dead time restarts it, so EN rises two edges after the last
+strobe. Reset clears en and pol_q, and EN stays low until the first strobe.
+
+`make logic` writes the gate-level netlist build/logic/pol_seq.v (Yosys on the typical Liberty)
+and build/logic/pol_seq.spice, the subcircuit `pol_seq clk rst_n ld pol en pol_q vddc vss` built
+from the kit's standard-cell SPICE for ngspice.
+
 ## Pins
 
 | pin | level | use |
@@ -81,7 +105,16 @@ fast_hot (ff, 3.6 V, 85 C).
 | stability, 1000 pF | steps.ring_mv | 2 mV | 0.06 | 0.00 | 0.19 | 1.08 | met |
 | model_agreement, model_settle | model.* | | | | | | pending, no model |
 | pair_function | pair.err_mv | 6.5 mV | | | | | pending, no pair |
-| logic_bench, logic_reset, flow rows | | | | | | | pending, no sequencer |
+| logic_bench | seq_bench.failures, RTL / gate level | 0 | 0 / 0 | | | | met |
+| logic_reset | seq_reset.unknown_outputs, RTL / gate level | 0 | 0 / 0 | | | | met |
+| flow_setup_slack | seq_flow.setup_slack_ns, worst of slow and fast | 0 ns | 158.2 | | | | met |
+| flow_hold_slack | seq_flow.hold_slack_ns, worst of slow and fast | 0 ns | 0.121 | | | | met |
+| flow_violations | seq_flow.violations | 0 | 0 | | | | met |
+
+The sequencer rows come from `signoff sim signoff/wisp_column.toml BENCH --corner tt` of
+seq_bench, seq_reset and seq_flow, not from that whole run. The routed block has 20 cells (11
+logic cells, 3 clock buffers, 5 port buffers and one hold delay cell) and no detailed-routing,
+antenna or kit DRC violation. The kit's DRC runs without its density rules, which belong to the whole chip.
 
 The drawn configuration, `signoff run signoff/wisp_column_drawn.toml` of the same commit, passes
 the kit's DRC and LVS, extracts 437 fF of wiring and meets iq_drawn with 5.91 uA at tt. The
@@ -116,7 +149,8 @@ slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.
 ## Tools
 
 The project needs ngspice with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`,
-KLayout's Python (`$PYTHON_EXE`) for the kit's PCells, Python 3 with NumPy, pytest and gdstk, and
+KLayout's Python (`$PYTHON_EXE`) for the kit's PCells, Python 3 with NumPy, pytest and gdstk,
+Icarus Verilog, Yosys with its slang frontend, the OpenROAD flow scripts under `$FLOW_HOME`, and
 `signoff`, the sign-off command installed on the design machines. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
@@ -128,6 +162,9 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make tables` | gm/ID, ID/W, fT, gds and output-gate delay tables into build/tables |
 | `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp |
 | `make layout` | draws the buffer into build/gds/wisp_column.gds |
+| `make logic` | synthesises pol_seq into build/logic, as Verilog and as an ngspice subcircuit |
+| `make seq_bench`, `make seq_reset` | the sequencer's testbench and reset test in Icarus, RTL and gate level |
+| `make seq_flow` | pol_seq through the stock OpenROAD flow into build/flow, then the kit's DRC |
 | `make rules` | measures LU.b and the wide-line spaces on that GDS |
 | `make plots` | redraws doc/layout.png |
 | `make demo` | settling time and line error into 600 pF at typical |
@@ -161,7 +198,10 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | layout/ | the gdstk layout script, the PCell helper, the picture and the rule script |
 | sizing/ | the table sweeps |
 | signoff/ | configurations, the locked limits' copies and the pending list |
-| tests/ | pytest for measure/ and the rule script, test cases and the planted faults |
+| rtl/ | the sequencer's SystemVerilog |
+| tb/ | the sequencer's testbench, its reset test and the pair's behavioural model |
+| flow/ | synthesis, the netlist converter and the OpenROAD flow script with its configuration |
+| tests/ | pytest for measure/, the rule script and the flow scripts, test cases and the planted faults |
 | runs/ | recorded sweeps and their scripts |
 | doc/ | design review and the layout picture |
 | notes/ | design failures, with cause and fix |
