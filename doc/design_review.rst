@@ -55,8 +55,10 @@ and the clamps on the P tail and the fold nodes), and its review follows the fir
    * - R6
      - Level shifters powered before VDDC can turn on both pair paths.
      - blocks safe power-up
-     - Still to come with the pair.
-     - wisp_pair, pending
+     - pol_seq resets to EN low and keeps it low until the first strobe. Its testbench models
+       the shifters as unknown until VDDC is valid and the power-on reset holding EN low, and
+       no path turns on. The pair's own power-up run is still to come.
+     - logic_bench, logic_reset; wisp_pair, pending
    * - R7
      - No row judges the dead time of the pair.
      - costs margin
