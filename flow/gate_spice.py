@@ -31,7 +31,7 @@ class Module:
     ports: list
     directions: dict = field(default_factory=dict)
     wires: set = field(default_factory=set)
-    instances: list = field(default_factory=list)   # (cell type, name, {pin: net or None})
+    instances: list = field(default_factory=list)   # (cell type, name, {pin: net}, line)
 
 
 # CELL LIBRARY
@@ -257,17 +257,18 @@ def convert(text, top, cells, power, ground, cell_spice):
         nodes = []
         for pin in cell.pins:
             net = connections.get(pin)
-            if pin in POWER_PINS and pin not in cell.inputs | cell.outputs:
+            if pin not in cell.inputs | cell.outputs:
                 nodes.append(power if pin == "VDD" else ground)
                 continue
             if net is None and pin in cell.inputs:
                 raise NetlistError(f"line {line}: input {pin} of {name} ({cell_type}) is "
                                    "unconnected and would float")
             if net is None:
-                net = f"{name}.{pin}.open"
-            elif net not in module.wires:
+                nodes.append(f"{name}.{pin}.open")
+                continue
+            if net not in module.wires:
                 raise NetlistError(f"line {line}: net {net} of {name} is not declared")
-            if pin in cell.outputs and connections.get(pin) is not None:
+            if pin in cell.outputs:
                 if net in drivers:
                     raise NetlistError(f"net {net} is driven by {drivers[net]} and by {name}.{pin}")
                 drivers[net] = f"{name}.{pin}"
@@ -283,6 +284,10 @@ def convert(text, top, cells, power, ground, cell_spice):
         if module.directions[port] == "output" and port not in drivers:
             raise NetlistError(f"output {port} has no driver")
 
+    for supply in (power, ground):
+        if supply in module.wires:
+            raise NetlistError(f"supply {supply} is also a net of the netlist")
+
     # ngspice folds case, so names must stay distinct after cleaning and folding
     mapping = {}
     seen = {}
@@ -296,16 +301,13 @@ def convert(text, top, cells, power, ground, cell_spice):
             raise NetlistError(f"nets {seen[folded]} and {net} both become {mapped} in SPICE")
         seen[folded] = net
         mapping[net] = mapped
-    for supply in (power, ground):
-        if supply in module.wires:
-            raise NetlistError(f"supply {supply} is also a net of the netlist")
 
     out = [f"* {top}: gate-level netlist converted by flow/gate_spice.py",
            f".include {cell_spice}",
            "",
            f".subckt {top} {' '.join(mapping[port] for port in module.ports)} {power} {ground}"]
     for name, nodes, cell_type in lines:
-        out.append(f"X{spice_name(name)} {' '.join(mapping.get(node, node) for node in nodes)} "
+        out.append(f"X{spice_name(name)} {' '.join(mapping[node] for node in nodes)} "
                    f"{cell_type}")
     out.append(f".ends {top}")
     return "\n".join(out) + "\n", len(lines)

@@ -17,15 +17,14 @@ module pair_model #(
     output logic [1:0] col_even
 );
 
-    // LEVEL SHIFTERS
-    logic en_shifted, pol_shifted, en_hv, pol_hv;
+    // LEVEL SHIFTERS AND POWER-ON RESET
+    logic en_shifted, pol_shifted, por_n, en_hv, pol_hv;
 
     // An unpowered shifter has no defined output, so it is modelled as X.
     assign #(EN_RISE, EN_FALL)   en_shifted  = vddc_ok ? en  : 1'bx;
     assign #(POL_RISE, POL_FALL) pol_shifted = vddc_ok ? pol : 1'bx;
-    logic por_n;
+    assign #(POR_HOLD, 0)        por_n       = vddc_ok;
 
-    assign #(POR_HOLD, 0) por_n = vddc_ok;
     assign en_hv  = por_n & en_shifted;
     assign pol_hv = pol_shifted;
 
