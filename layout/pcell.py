@@ -1,6 +1,8 @@
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 # KIT LIBRARY
 # the PCell library registers itself with KLayout on import, so it is loaded from the kit's own
@@ -8,6 +10,11 @@ import sys
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(TECH, "python"),
                 os.path.join(TECH, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's library writes each preprocessed PCell module to the temporary folder under a fixed
+# name and deletes it after import, so two layout builds at once break each other. Every run
+# gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcell_")
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -32,4 +39,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        status = main(sys.argv)
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    sys.exit(status)
