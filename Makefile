@@ -2,9 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout rules plots demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout model rules plots demo test sweeps loads crossings times clean
 
-all: tables layout
+all: tables layout model
 
 tables:
 	$(PYTHON) -m sizing.sweep
@@ -17,6 +17,11 @@ decks:
 # the drawn buffer, never committed
 layout:
 	$(PYTHON) layout/wisp_column.py build/gds/wisp_column.gds
+
+# the Verilog-A model for the model bench, for any x86-64 host
+model:
+	@mkdir -p build/model
+	openvaf --target_cpu generic model/wc_model.va -o build/model/wc_model.osdi
 
 # LU.b and the wide-line spaces measured on the drawn buffer
 rules: layout
@@ -31,7 +36,7 @@ demo:
 	signoff sim signoff/wisp_column.toml settle --corner tt
 	signoff sim signoff/wisp_column.toml line --corner tt --at cload=600p
 
-test: rules
+test: rules model
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending: what is unmet or not built yet, a row each"
 	@cat signoff/pending
