@@ -43,8 +43,11 @@ and the clamps on the P tail and the fold nodes), and its review follows the fir
    * - R4
      - The planned model lacked the two output stages and the gate delay.
      - blocks
-     - Still to come with the model.
-     - model bench, pending
+     - The model has both stages with RC between them, feedback from VOUT1, gate states with a
+       threshold swing, a comparator window that reopens after a slew (the cross-conduction
+       that speeds up the final approach) and triode roll-off. Its 600 pF settling agrees within
+       3.9, 2.7, 14.7 and 9.7% at tt, slow_cold, slow_hot and fast_hot.
+     - model bench at every corner, also printing agreement at 30 pF and 1000 pF
    * - R5
      - At the fast corner into 27 pF the loop is underdamped for errors below e*.
      - likely blocks

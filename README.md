@@ -8,8 +8,9 @@ between the two output nodes compensates the loop together with the column load.
 Miller capacitor and no trim.
 
 The buffer is drawn by a gdstk script, and every row of the specification is judged on its
-extracted netlist. The Verilog-A model, the polarity-switched pair and its sequencer are still
-to come (see `signoff/pending`).
+extracted netlist. A Verilog-A model, fitted at each corner to simulations of the extracted
+buffer, stands in for it where transistors would be too slow. The polarity-switched pair and
+its sequencer are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -79,9 +80,13 @@ fast_hot (ff, 3.6 V, 85 C).
 | overshoot, 1000 pF | steps.overshoot_pct | 20 % | 0.01 | 0.00 | 0.02 | 0.10 | met |
 | stability, 30 pF | steps.ring_mv | 2 mV | 0.29 | 0.00 | 0.76 | 0.00 | met |
 | stability, 1000 pF | steps.ring_mv | 2 mV | 0.06 | 0.00 | 0.19 | 1.08 | met |
-| model_agreement, model_settle | model.* | | | | | | pending, no model |
+| model_agreement, 600 pF | model.agree_pct | 15 % | 3.92 | 2.73 | 14.7 | 9.70 | met |
+| model_settle, 600 pF | model.settle_us | 6 us | 2.16 | 2.49 | 3.14 | 1.94 | met |
 | pair_function | pair.err_mv | 6.5 mV | | | | | pending, no pair |
 | logic_bench, logic_reset, flow rows | | | | | | | pending, no sequencer |
+
+The two model rows come from `signoff sim` of the model bench at commit 7530031 (see Model),
+not from that run.
 
 The drawn configuration, `signoff run signoff/wisp_column_drawn.toml` of the same commit, passes
 the kit's DRC and LVS, extracts 437 fF of wiring and meets iq_drawn with 5.91 uA at tt. The
@@ -113,9 +118,72 @@ range are recorded outside CI in runs/ (see below), on the extracted layout at c
 At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wcs passives, and
 slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
 
+## Model
+
+model/wc_model.va is a behavioural model of the buffer for OpenVAF with the pins VDD, VSS,
+VIN and VOUT. It is written as its equations. The first stage drives an internal VOUT1, which
+reaches VOUT through RC and is fed back to the comparators, and m times the first stage's
+current goes straight into VOUT. Each stage's current is the gate drive times its source or
+sink limit, rolled off in triode as tanh(VDS / vdsat) with vdsat shrinking with the gate's
+overdrive. Each gate is a state from 0 (at rest) to 1 (fully on). Its comparator pulls it on
+beyond plus or minus h around the input plus vos, at a rate that grows with the error, and
+pulls it back inside. The devices conduct past a threshold swing. After a slew the idle gate is
+dragged on behind the active one until the comparator window reopens, which is the
+cross-conduction that speeds up the final approach. No delay operator is used, since OpenVAF
+compiles cross, timer, transition, idtmod and absdelay wrongly.
+
+The model bench (`signoff sim signoff/wisp_column.toml model --corner CORNER`) fits the model to
+the extracted buffer at the corner it runs at, then runs both on steps from 0.1 V to VDD - 0.1 V
+and back from the DAC tap, which the fit never sees.
+
+| parameter | meaning | taken from |
+|---|---|---|
+| rc | VOUT1 to VOUT | the extracted rsil segments, in a DC run at the corner |
+| m_src, m_snk | second stage over first | W/L of the extracted output devices |
+| isrc, isnk, vdsat_src, vdsat_snk | first stage limits and triode voltage at full drive | slopes of full-swing steps into 1000 pF |
+| xth_src, xth_snk, alpha_src, alpha_snk | threshold swing and power of the drive | DC sweep of the extracted first stage devices |
+| h, vos | deadband half-width and centre | settled staircase into 30 pF, each level approached from both sides |
+| ton | full gate swing at full pull | 20 mV steps into 30 pF, mean time to half the output's move |
+| tw_src, tw_snk | window recovery | charge passed from rail to rail after the 1000 pF slews |
+
+The slope factor n = 1.3, the return to rest of a gate below threshold (0.3), the triode floor
+(0.02 of vdsat) and 0.2 pF on VOUT1 are fixed. The edge h is the staircase's rest half-width
+but at least 2 mV, because the comparators' open-loop window keeps both output stages off at
+rest where the closed-loop rest offsets coincide (fast_hot). The failures met on the way are in
+notes/model-agreement.md.
+
+The figures below come from the model bench at commit 7530031. The transistor figures are the
+extracted buffer's, all others the model's. Settling is to within 6 mV of the final value.
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| model.agree_pct, 600 pF, worse edge | 3.92 | 2.73 | 14.7 | 9.70 |
+| model.settle_rise_us / settle_fall_us, 600 pF | 2.16 / 1.84 | 2.49 / 2.10 | 3.14 / 2.73 | 1.94 / 1.76 |
+| model.transistor_rise_us / transistor_fall_us, 600 pF | 2.12 / 1.77 | 2.46 / 2.16 | 2.91 / 3.21 | 1.77 / 1.81 |
+| model.agree_1000p_pct | 23.2 | 0.69 | 5.90 | 26.8 |
+| model.agree_30p_pct | 324 | 138 | 248 | 81.5 |
+| model.rc_kohm | 9.60 | 9.34 | 12.9 | 9.78 |
+| model.m_src, model.m_snk | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
+| model.isrc_ma, model.isnk_ma | 0.238, 0.261 | 0.174, 0.210 | 0.149, 0.181 | 0.306, 0.310 |
+| model.vdsat_src_v, model.vdsat_snk_v | 1.20, 0.85 | 1.10, 0.67 | 1.13, 0.82 | 1.30, 1.06 |
+| model.xth_src, model.xth_snk | 0.19, 0.19 | 0.25, 0.25 | 0.20, 0.22 | 0.13, 0.15 |
+| model.alpha_src, model.alpha_snk | 1.60, 1.45 | 1.55, 1.35 | 1.65, 1.50 | 1.70, 1.40 |
+| model.rest_mv (staircase) / model.h_mv | 1.66 / 2.00 | 2.11 / 2.11 | 2.97 / 2.97 | 0.03 / 2.00 |
+| model.vos_mv | 0.14 | -0.25 | -0.46 | -0.65 |
+| model.response_ns (transistors) / model.ton_ns | 200 / 213 | 214 / 203 | 249 / 165 | 176 / 208 |
+| model.cross_rise_pc / cross_fall_pc (transistors) | 88.4 / 24.5 | 43.4 / 6.6 | 23.6 / 4.3 | 176 / 60.2 |
+| model.tw_snk_us | 2.27 | 2.86 | 2.49 | 2.23 |
+
+After a fall the model's own comparators already pass more charge than the transistors, so
+tw_src stays at the 20 ns floor of its grid at every corner. The model agrees within 15% into
+600 pF only. Into 1000 pF it is within 27%, and into 30 pF it does not settle like the
+transistors: after an overshoot both model gates stay partly on and the output creeps for
+microseconds. It is not meant for light loads. The bench takes about 30 s a corner.
+
 ## Tools
 
-The project needs ngspice with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs ngspice with the kit's OSDI models, OpenVAF for the buffer's model, the IHP
+SG13G2 kit under `$PDK_ROOT`,
 KLayout's Python (`$PYTHON_EXE`) for the kit's PCells, Python 3 with NumPy, pytest and gdstk, and
 `signoff`, the sign-off command installed on the design machines. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -128,6 +196,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make tables` | gm/ID, ID/W, fT, gds and output-gate delay tables into build/tables |
 | `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp |
 | `make layout` | draws the buffer into build/gds/wisp_column.gds |
+| `make model` | compiles the Verilog-A model into build/model/wc_model.osdi |
 | `make rules` | measures LU.b and the wide-line spaces on that GDS |
 | `make plots` | redraws doc/layout.png |
 | `make demo` | settling time and line error into 600 pF at typical |
@@ -158,6 +227,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | netlist/ | one hand-written subcircuit a block |
 | benches/ | ngspice decks, the DAC tap and the IREF source |
 | measure/ | settling time, settled levels and step measurements read by the benches |
+| model/ | the Verilog-A model, its fits and the model bench |
 | layout/ | the gdstk layout script, the PCell helper, the picture and the rule script |
 | sizing/ | the table sweeps |
 | signoff/ | configurations, the locked limits' copies and the pending list |
