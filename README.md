@@ -200,7 +200,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make rules` | measures LU.b and the wide-line spaces on that GDS |
 | `make plots` | redraws doc/layout.png |
 | `make demo` | settling time and line error into 600 pF at typical |
-| `make test` | the rule script, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
+| `make test` | the rule script, the model, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
 | `make loads` | steps at 1 to 30 pF at every corner and the 30 pF overshoot of each step, into runs/ |
 | `make crossings` | line, comparator, steps and park at the crossings of the operating range, into runs/ |
