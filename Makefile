@@ -2,9 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic seq_bench seq_reset seq_flow rules plots demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads crossings times clean
 
-all: tables layout logic
+all: tables layout logic model
 
 tables:
 	$(PYTHON) -m sizing.sweep
@@ -52,6 +52,11 @@ seq_bench seq_reset: build/logic/pol_seq.v
 seq_flow:
 	$(PYTHON) -m flow.run_flow
 
+# the Verilog-A model for the model bench, for any x86-64 host
+model:
+	@mkdir -p build/model
+	openvaf --target_cpu generic model/wc_model.va -o build/model/wc_model.osdi
+
 # LU.b and the wide-line spaces measured on the drawn buffer
 rules: layout
 	$(PYTHON) -m layout.rules build/gds/wisp_column.gds --top wisp_column
@@ -66,7 +71,7 @@ demo:
 	signoff sim signoff/wisp_column.toml settle --corner tt
 	signoff sim signoff/wisp_column.toml line --corner tt --at cload=600p
 
-test: rules logic
+test: rules logic model
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending: what is unmet or not built yet, a row each"
 	@cat signoff/pending
