@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -100,7 +101,44 @@ def worst_step(corner, load_pf):
     return worst, ring
 
 
+def swing():
+    out = folder("model", "tt")
+    circuit = load(wrdata(out, "model", "swing_600p.txt"), ["v(dac)", "v(vout)"])
+    model = load(wrdata(out, "model", "model_swing.txt"), ["v(dac_600p)", "v(vout_600p)"])
+    return circuit, model
+
+
 # FIGURES
+
+def plot_settling(record):
+    circuit, model = swing()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.8), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    traces = [("extracted layout", circuit["time"], circuit["v(dac)"], circuit["v(vout)"], "-"),
+              ("model", model["time"], model["v(dac_600p)"], model["v(vout_600p)"], "--")]
+    upper.plot(1e6 * circuit["time"], circuit["v(dac)"], color="grey", linewidth=0.8,
+               label="DAC")
+    for name, time, dac, vout, style in traces:
+        upper.plot(1e6 * time, vout, style, linewidth=1.0, label=name)
+        # error against the level that each plateau settles to
+        final = np.zeros_like(vout)
+        for plateau in plateaus(time, dac):
+            inside = (time >= plateau.start) & (time <= plateau.end)
+            final[inside] = window_mean(time, vout, plateau.end - SETTLED, plateau.end)
+        lower.plot(1e6 * time, 1e3 * (vout - final), style, linewidth=1.0, label=name)
+    for bound in (6, -6):
+        lower.axhline(bound, color="grey", linestyle=":", linewidth=0.8)
+    upper.set_ylabel("V")
+    upper.set_title("Full-swing steps into 600 pF, tt")
+    upper.legend(fontsize=8, loc="center right")
+    upper.grid(alpha=0.3)
+    lower.set_ylim(-20, 20)
+    lower.set_xlim(0, 1e6 * circuit["time"][-1])
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("error to final (mV)")
+    lower.grid(alpha=0.3)
+    save(figure, "settle_600p.png")
+
 
 def plot_tracking(record):
     figure, axes = plt.subplots(figsize=SIZE)
@@ -195,7 +233,7 @@ def main(argv=None):
                         help="simulate only the runs that build/plots does not hold yet")
     args = parser.parse_args(argv)
 
-    jobs = [("iq", "tt", None)] + [("track", corner, None) for corner in CORNERS]
+    jobs = [("model", "tt", None), ("iq", "tt", None)] + [("track", corner, None) for corner in CORNERS]
     jobs += [("steps", corner, f"cload={load_pf}p") for corner in CORNERS for load_pf in LOADS_PF]
     if args.reuse:
         jobs = [job for job in jobs if not (folder(*job) / "spec").is_dir()]
@@ -204,6 +242,7 @@ def main(argv=None):
             list(pool.map(lambda job: simulate(*job), jobs))
 
     record = []
+    plot_settling(record)
     plot_tracking(record)
     plot_staircase(record)
     plot_overshoot(record)
