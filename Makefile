@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic seq_bench seq_reset seq_flow rules plots demo test sweeps loads crossings times clean
+.PHONY: all tables decks layout logic seq_bench seq_reset seq_flow rules plots demo test sweeps loads switch crossings times clean
 
 all: tables layout logic
 
@@ -83,6 +83,10 @@ sweeps:
 # recorded outside CI: minimum stable load and the 30 pF overshoot of each step
 loads:
 	$(PYTHON) runs/light_load.py
+
+# recorded outside CI: 20 mV steps through the pair's switch into 30 pF and 600 pF
+switch:
+	$(PYTHON) runs/switch_steps.py
 
 # recorded outside CI: the shortest benches at the crossings of the operating range
 crossings:

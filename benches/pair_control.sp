@@ -17,9 +17,9 @@ vpol poldrive 0 pwl(0 0 6u 0 6.001u {vddc} 12u {vddc} 12.001u 0)
 rpol poldrive pol_core 1k
 
 * CONTROL
-xshiften en_core en_33 en_33b vdd vddc 0 wp_shift
-xshiftpol pol_core pol_33 pol_33b vdd vddc 0 wp_shift
-xpor vdd vddc ready 0 wp_por
+xshiften en_core en_33 en_33b hold vdd vddc 0 wp_shift
+xshiftpol pol_core pol_33 pol_33b hold vdd vddc 0 wp_shift
+xpor vdd vddc ready hold 0 wp_por
 xdecode en_33 pol_33 ready run straight straight_b crossed crossed_b vdd 0 wp_decode
 
 * NEXT STAGE: THE FOUR SWITCHES' GATES

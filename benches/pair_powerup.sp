@@ -10,7 +10,6 @@ pair_powerup
 .include benches/dac_tap.sp
 .include benches/iref_source.sp
 .param iref=1u
-.param pol_latch=1
 
 * SUPPLY RAMPS
 * VDD rises in 10 us while VDDC stays at 0 until 50 us, the order that leaves the level
@@ -27,7 +26,8 @@ xtapn dacn vinn 0 dac_tap
 
 * SHIFTER STATES
 * 10 fF from VDD on one latch node tips a shifter that way while VDD ramps with VDDC at 0: EN's
-* always to high, the state that the power-on reset must hold off, and POL's to pol_latch.
+* always to high, the state that the power-on reset must hold off, and POL's to pol_latch (0 or
+* 1, from the row).
 cenhigh vdd xdut.en_33 10f
 cpolhigh vdd xdut.pol_33 {pol_latch > 0.5 ? 10f : 0.01f}
 cpollow vdd xdut.pol_33b {pol_latch > 0.5 ? 0.01f : 10f}
@@ -70,6 +70,7 @@ meas tran run_peak max v(xdut.run) from=0 to=65u
 
 * supply after VDDC is valid: parked in reset, then running once the columns have settled
 let drawn = -(i(vdd) + i(vddc))
+meas tran core_off avg drawn from=20u to=50u
 meas tran parked avg drawn from=62.5u to=64u
 meas tran running avg drawn from=80u to=85u
 meas tran odd_end avg v(col_odd) from=80u to=85u
@@ -78,6 +79,7 @@ meas tran positive_end avg v(dacp) from=80u to=85u
 meas tran negative_end avg v(dacn) from=80u to=85u
 
 let switch_ua = 1e6*switch_peak
+let iq_core_off_ua = 1e6*core_off
 let iq_parked_ua = 1e6*parked
 let iq_running_ua = 1e6*running
 let draws = vector(2)
@@ -88,6 +90,6 @@ let errors = vector(2)
 let errors[0] = abs(odd_end - positive_end)
 let errors[1] = abs(even_end - negative_end)
 let err_mv = 1000*vecmax(errors)
-print switch_ua run_peak iq_parked_ua iq_running_ua iq_ua err_mv
+print switch_ua run_peak iq_core_off_ua iq_parked_ua iq_running_ua iq_ua err_mv
 .endc
 .end

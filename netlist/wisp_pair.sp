@@ -3,9 +3,9 @@
 
 * SEQUENCER AND SUPPLY CROSSING
 xseq CLK RST_N LD POL EN_CORE POL_CORE VDDC VSS pol_seq
-xshiften EN_CORE EN_33 EN_33B VDD VDDC VSS wp_shift
-xshiftpol POL_CORE POL_33 POL_33B VDD VDDC VSS wp_shift
-xpor VDD VDDC READY VSS wp_por
+xshiften EN_CORE EN_33 EN_33B HOLD VDD VDDC VSS wp_shift
+xshiftpol POL_CORE POL_33 POL_33B HOLD VDD VDDC VSS wp_shift
+xpor VDD VDDC READY HOLD VSS wp_por
 xdecode EN_33 POL_33 READY RUN STRAIGHT STRAIGHT_B CROSSED CROSSED_B VDD VSS wp_decode
 
 * BUFFERS

@@ -4,12 +4,14 @@ from light_load import ROOT, run_all, snapshot, views, write_csv
 
 CONFIG = ROOT / "runs" / "crossings.toml"
 WORK = ROOT / "build" / "crossings"
-CROSSINGS = ["slow_cold", "fast_cold", "fast_hot_low", "slow_bcs", "fast_wcs"]
+CROSSINGS = ["slow_cold", "fast_cold", "fast_hot_low", "slow_bcs", "fast_wcs", "slow_cold_high"]
 BENCHES = [  # the shortest bench of each block, with its signoff sim options
     ("line", []),
     ("comparator", ["--samples", "0"]),
     ("steps", ["--at", "cload=30p"]),
     ("park", []),
+    ("pair_control", []),
+    ("pair_reset", []),
 ]
 NAMES = ["crossing", "bench", "row", "figure", "value", "unit", "limit", "status", "at", "note"]
 

@@ -67,9 +67,12 @@ def snapshot(config, tree):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(path, target)
 
-    # the drawn buffer is built in the copy, from the kit cells already generated
+    # the drawn buffer is built in the copy, from the kit cells already generated, and the pair's
+    # benches take the sequencer's netlist as made by make logic
     if (ROOT / "build" / "pcells").is_dir():
         shutil.copytree(ROOT / "build" / "pcells", tree / "build" / "pcells")
+    if (ROOT / "build" / "logic").is_dir():
+        shutil.copytree(ROOT / "build" / "logic", tree / "build" / "logic")
     subprocess.run([sys.executable, "layout/wisp_column.py", "build/gds/wisp_column.gds"], cwd=tree,
                    check=True)
     return project, digest(tree, SOURCES)
