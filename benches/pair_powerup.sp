@@ -33,15 +33,21 @@ cpolhigh vdd xdut.pol_33 {pol_latch > 0.5 ? 10f : 0.01f}
 cpollow vdd xdut.pol_33b {pol_latch > 0.5 ? 0.01f : 10f}
 
 * CONTROLS
-* The clock starts once VDDC is up, reset is released at 64.1 us and the first strobe comes at
-* 65 us with POL low.
-vclk clkdrive 0 pulse(0 {vddc} 62u 1n 1n 99n 200n)
+* The clock's driver sits on VDDC, so the clock comes up with it. Reset is released at 64.1 us
+* and the first strobe comes at 65 us with POL low.
+* Every 1.2 V input is driven through 1 kohm with 2 ns edges and carries 50 fF of routing.
+vclock clock 0 pulse(0 1 0 2n 2n 98n 200n)
+bclk clkdrive 0 v = v(clock)*v(vddc)
 rclk clkdrive clk 1k
-vrst rstdrive 0 pwl(0 0 64.1u 0 64.101u {vddc})
+cwclk clk 0 50f
+vrst rstdrive 0 pwl(0 0 64.1u 0 64.102u {vddc})
 rrst rstdrive rst_n 1k
-vld lddrive 0 pwl(0 0 64.9u 0 64.901u {vddc} 65.1u {vddc} 65.101u 0)
+cwrst rst_n 0 50f
+vld lddrive 0 pwl(0 0 64.9u 0 64.902u {vddc} 65.1u {vddc} 65.102u 0)
 rld lddrive ld 1k
+cwld ld 0 50f
 rpol pol 0 1k
+cwpol pol 0 50f
 
 * PAIR AND COLUMNS
 xdut vdd 0 vddc irefp irefn vinp vinn col_odd col_even clk rst_n pol ld wisp_pair
@@ -49,9 +55,11 @@ codd col_odd 0 {cload}
 ceven col_even 0 {cload}
 
 * With EN low the columns, the parked outputs and each buffer's RC float, and the operating
-* point fails without a path to ground. 1 Tohm on every node moves a parked 1 pF output by
-* 3 uV/us, a fiftieth of its leakage drift at tt.
-.options method=gear reltol=1e-4 rshunt=1e12
+* point fails without a path to ground. 1 Tohm on every node draws about 3 pA from a parked
+* output, a sixtieth of its leakage at tt. With the sequencer's cells switching beside the
+* buffers, Newton failed at clock edges (timestep too small) at slow_hot until abstol and vntol
+* were relaxed to 10 pA and 10 uV, far below every figure judged here.
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .control
 save v(dacp) v(dacn) v(col_odd) v(col_even) v(xdut.run) i(vdd) i(vddc)
 + @n.xdut.xpositiveodd.xmn.nsg13_hv_nmos[ids] @n.xdut.xpositiveodd.xmp.nsg13_hv_pmos[ids]

@@ -20,13 +20,18 @@ xirefn vdd irefn iref_source
 * CLOCK AND CONTROLS
 * One line from the strobe at 1 us, then reset is asserted again at 11.1 us, in the middle of
 * a line and off the sequence, and held past the end of the record.
-vclk clkdrive 0 pulse(0 {vddc} 0 1n 1n 99n 200n)
+* Every 1.2 V input is driven through 1 kohm with 2 ns edges and carries 50 fF of routing.
+vclk clkdrive 0 pulse(0 {vddc} 0 2n 2n 98n 200n)
 rclk clkdrive clk 1k
-vrst rstdrive 0 pwl(0 0 0.3u 0 0.301u {vddc} 11.1u {vddc} 11.101u 0)
+cwclk clk 0 50f
+vrst rstdrive 0 pwl(0 0 0.3u 0 0.302u {vddc} 11.1u {vddc} 11.102u 0)
 rrst rstdrive rst_n 1k
-vld lddrive 0 pwl(0 0 0.9u 0 0.901u {vddc} 1.1u {vddc} 1.101u 0)
+cwrst rst_n 0 50f
+vld lddrive 0 pwl(0 0 0.9u 0 0.902u {vddc} 1.1u {vddc} 1.102u 0)
 rld lddrive ld 1k
+cwld ld 0 50f
 rpol pol 0 1k
+cwpol pol 0 50f
 
 * DAC TAPS
 * Both taps step to mid-scale 1 us into the reset, so each parked buffer takes the step's
@@ -42,9 +47,11 @@ codd col_odd 0 {cload}
 ceven col_even 0 {cload}
 
 * With EN low the columns, the parked outputs and each buffer's RC float, and the operating
-* point fails without a path to ground. 1 Tohm on every node moves a parked 1 pF output by
-* 3 uV/us, a fiftieth of its leakage drift at tt.
-.options method=gear reltol=1e-4 rshunt=1e12
+* point fails without a path to ground. 1 Tohm on every node draws about 3 pA from a parked
+* output, a sixtieth of its leakage at tt. With the sequencer's cells switching beside the
+* buffers, Newton failed at clock edges (timestep too small) at slow_hot until abstol and vntol
+* were relaxed to 10 pA and 10 uV, far below every figure judged here.
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .control
 save v(xdut.outp) v(xdut.outn) v(col_odd) v(col_even) i(vdd) i(vddc)
 tran 10n 37.1u 0 20n

@@ -60,13 +60,23 @@ and the clamps on the P tail and the fold nodes), and its review follows the fir
      - blocks safe power-up
      - pol_seq resets to EN low and keeps it low until the first strobe. Its testbench models
        the shifters as unknown until VDDC is valid and the power-on reset holding EN low, and
-       no path turns on. The pair's own power-up run is still to come.
-     - logic_bench, logic_reset; wisp_pair, pending
+       no path turns on. In the pair only EN and POL are shifted, and both gate drives are
+       decoded from the one shifted POL. A VDDC detector on VDD holds EN low and clamps both
+       shifter outputs low until VDDC reaches 0.73 to 0.92 V, where the shifters already
+       flip. Without the clamp the undecided shifter held the decode's inverter half on and
+       the pair drew 64 uA with VDDC at 0 (notes/shifter-floating-output.md). In the power-up
+       run with EN's shifter tipped high and POL's either way, the switches carry at most
+       a few picoamps.
+     - logic_bench, logic_reset; pair_powerup_switch, pair_powerup_core_off, pair_powerup_iq
+       and pair_powerup_level at every corner; pair_control at slow_cold_high in
+       runs/crossings.csv
    * - R7
      - No row judges the dead time of the pair.
      - costs margin
-     - Still to come with the pair.
-     - wisp_pair, pending
+     - The pair bench prints each buffer's own peak-to-peak output and the pair's supply charge
+       over each dead time, held to 100 mV and 6.4 pC. A 3 pF hold capacitor on each buffer
+       output, added for C3, takes the switch's charge, so the swing is 8 to 12 mV.
+     - pair_dead_swing, pair_dead_charge at every corner
    * - R8
      - A kit capacitor as the column load moves with the capacitor corner.
      - minor
@@ -106,9 +116,11 @@ and the clamps on the P tail and the fold nodes), and its review follows the fir
      - With EN low each buffer of the pair drives only about 1 pF and could ring for as long
        as reset holds.
      - blocks
-     - Not built yet. The pair's pending description carries the rule: hold reset for 25 us
-       after a DAC step, at most 2 mV of ringing from 15 us, normal idle current.
-     - wisp_pair, pending
+     - Both buffers are parked while EN is low, so they do not ring, but a parked output
+       drifts with the output devices' leakage: 4.66 mV over the window at fast_hot on 1 pF.
+       A 3 pF MIM capacitor on each buffer output brings it to 1.5 mV
+       (notes/parked-output-drift.md).
+     - pair_reset_ring, pair_reset_iq at every corner
 
 Review of the first circuit
 ---------------------------
@@ -133,7 +145,8 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        30 pF at slow_cold on the extracted layout. A park input EN was added:
        low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
        and the parked supply falls to 4.6 uA.
-     - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner
+     - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner;
+       the pair's pair_dead_swing and pair_dead_charge; runs/switch_steps.csv (make switch)
    * - F2
      - Input fingers of 0.25 um, under the kit generator's 0.30 um, and a mismatch model that
        spreads its width variation over the total width.

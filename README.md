@@ -9,9 +9,10 @@ Miller capacitor and no trim.
 
 The buffer is drawn by a gdstk script, and every row of the specification is judged on its
 extracted netlist. A Verilog-A model, fitted at each corner to simulations of the extracted
-buffer, stands in for it where transistors would be too slow. The polarity-switched pair's
-sequencer, pol_seq, is synthesised on the kit's standard cells. The pair itself is still to come
-(see `signoff/pending`).
+buffer, stands in for it where transistors would be too slow. The polarity-switched pair,
+wisp_pair, puts two of these buffers behind four transmission gates for dot-inversion drive,
+with its sequencer pol_seq synthesised on the kit's standard cells. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -71,6 +72,55 @@ strobe. Reset clears en and pol_q, and EN stays low until the first strobe.
 `make logic` writes the gate-level netlist build/logic/pol_seq.v (Yosys on the typical Liberty)
 and build/logic/pol_seq.spice, the subcircuit `pol_seq clk rst_n ld pol en pol_q vddc vss` built
 from the kit's standard-cell SPICE for ngspice.
+
+## Polarity pair
+
+wisp_pair holds two buffers, one on the positive DAC tap and one on the negative tap, and four
+sg13_hv transmission gates that route them to the odd and even columns. With POL low the positive
+buffer drives COL_ODD and the negative one COL_EVEN (straight). With POL high they are crossed.
+pol_seq runs at 1.2 V, and only its EN and pol_q cross to 3.3 V through level shifters. The
+decode there derives both gate drives from the one shifted POL (straight = EN and not POL,
+crossed = EN and POL), so the two paths exclude each other by construction.
+
+While EN is low, every switch is open and both buffers are parked through their EN pins, since
+an active buffer oscillates on the 1 pF of routing that the open switches leave it. A parked
+output floats, so each output carries a 3 pF MIM capacitor that holds it against the output
+devices' leakage while reset holds (notes/parked-output-drift.md).
+
+A VDDC detector on VDD keeps EN low and clamps both shifters' outputs low until VDDC reaches
+0.73 to 0.92 V, where the shifters already flip. Without the clamp a shifter with no VDDC left
+the decode half on (notes/shifter-floating-output.md).
+
+```
+  VINP --> wisp_column (positive) --OUTP--+--[straight]-- COL_ODD
+                  ^                       +--[crossed]--- COL_EVEN
+                  | RUN                                      |
+  VINN --> wisp_column (negative) --OUTN--+--[straight]-- COL_EVEN
+                  ^                       +--[crossed]--- COL_ODD
+                  |
+  CLK RST_N LD POL --> pol_seq --EN, pol_q--> wp_shift x2 --> wp_decode --> RUN, gate drives
+                        1.2 V                 1.2 to 3.3 V    ^
+                                                  wp_por -----+ READY, HOLD
+```
+
+| cell | contents | ports |
+|---|---|---|
+| wp_switch | transmission gate, NMOS 10 um and PMOS 20 um, at most 330 ohm | A B ON ONB VDD VSS |
+| wp_shift | input inverter on VDDC, cross-coupled latch on VDD, clamp on HOLD | IN OUT OUTB HOLD VDD VDDC VSS |
+| wp_por | VDDC detector on VDD with READY and HOLD, 6 to 77 nA with VDDC valid | VDD VDDC READY HOLD VSS |
+| wp_decode | RUN (EN and READY) for the buffers' park inputs, both gate drives of each path | EN POL READY RUN STRAIGHT STRAIGHT_B CROSSED CROSSED_B VDD VSS |
+| wp_wires | estimated routing, 1 pF on each buffer output (the pair is not drawn) | OUTP OUTN VSS |
+| wisp_pair | the blocks above, pol_seq, both buffers and their hold capacitors | VDD VSS VDDC IREFP IREFN VINP VINN COL_ODD COL_EVEN CLK RST_N POL LD |
+
+| pin | level | use |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | supply, -20 to 85 C |
+| VDDC | 1.08 to 1.32 V | pol_seq and the shifters' inputs |
+| IREFP, IREFN | 1 uA into each pin, fed from VDD | bias of each buffer |
+| VINP | VDD/2 to VDD - 0.1 V | positive DAC tap |
+| VINN | 0.1 V to VDD/2 | negative DAC tap |
+| COL_ODD, COL_EVEN | the taps' levels | columns, 600 pF each |
+| CLK, RST_N, LD, POL | 1.2 V logic | pol_seq's inputs, see Sequencer |
 
 ## Pins
 
@@ -241,7 +291,8 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make test` | the rule script, the model, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
 | `make loads` | steps at 1 to 30 pF at every corner and the 30 pF overshoot of each step, into runs/ |
-| `make crossings` | line, comparator, steps and park at the crossings of the operating range, into runs/ |
+| `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/ |
+| `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -252,7 +303,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 |---|---|---|
 | runs/stable_load.csv | `make loads` | steps bench at 1, 3, 10, 20 and 30 pF at every corner, extracted layout |
 | runs/overshoot_steps.csv | `make loads` | overshoot of each 20 mV step into 30 pF, per level, direction and corner |
-| runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs and fast_wcs |
+| runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
+| runs/switch_steps.csv | `make switch` | steps bench through one closed pair switch, as drawn and at half width, 30 pF and 600 pF, every corner |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
 | runs/bench_times.csv | `make times` | wall time of every bench run of the last whole signoff run |

@@ -1,0 +1,40 @@
+# The pair's benches did not converge
+
+## What failed
+
+- The first pair bench stopped before its transient with "Transient op failed, timestep too
+  small", after gmin and source stepping had failed. ngspice named nodes of the extracted RC
+  serpentine in one buffer.
+- Once the operating point converged, the pair bench stopped at slow_hot at a clock edge
+  (31.2 us, timestep 2.5e-20 s, "trouble with node clk"), and the power-up bench at slow_hot
+  and fast_hot, also at clock edges (nodes irefp and xdut.en_33).
+
+## Cause
+
+- The sequencer resets to EN low, so at the operating point both buffers are parked and all
+  four switches are open. Each buffer's VOUT1, its RC segments, VOUT and both columns are then
+  joined to the rest of the circuit only through off devices and capacitors. Guesses for the
+  columns and outputs (.nodeset) did not help once the sequencer ran as transistors.
+- The transient failures came at clock edges, where the sequencer's cells switch within tens
+  of picoseconds while the buffers slew their columns, and they moved with any small change of
+  the deck (edges, tolerances, step limit, the tipping capacitors) without going away. The
+  "trouble" node changed from run to run. With the sequencer replaced by ideal sources the same
+  deck ran through. Solving with KLU instead of Sparse 1.3 cured one failing run and broke two
+  others.
+- The power-up bench kept failing at the start of a clock edge (for example 69.8 us at
+  slow_cold) while the pair bench ran through. Its clock was a pulse delayed to 62 us. With no
+  delay the failing run went through to the end, so the breakpoints of a delayed pulse are the
+  suspect.
+
+## Fix
+
+- The pair's benches set rshunt=1e12. One teraohm from every node to ground draws about 3 pA
+  from a parked output, a sixtieth of its leakage at tt, and moves a 600 pF column by 5 nV/us.
+- abstol and vntol are 10 pA and 10 uV, with reltol kept at 1e-4 and the default solver. Every
+  1.2 V input is driven with 2 ns edges and carries 50 fF of routing, which is closer to a real
+  pin than 1 ns into a bare gate.
+- The power-up bench's clock runs from 0 s and its driver is supplied from VDDC (a behavioural
+  source in the bench), so it comes up with VDDC as the controller's would.
+
+These are workarounds. A change to the pair or its benches must be run again at all four
+corners, since a run that stops on a clock edge gives no figure.
