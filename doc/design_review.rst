@@ -92,17 +92,19 @@ and the clamps on the P tail and the fold nodes), and its review follows the fir
    * - R10
      - CI time was not budgeted.
      - costs margin
-     - Each deck sets its step and saves only its nodes. The whole run takes about a minute
-       on 8 cores.
+     - Each deck sets its step and saves only its nodes. With the model, the pair and the
+       sequencer's flow the spec check of a whole CI run took 981 s on 8 cores
+       (runs/ci_time.md).
      - runs/bench_times.csv
    * - C1
      - Only one figure would be judged on the extracted layout, and once drawn the schematic
        rows would lose their wire loads.
      - blocks
-     - Not built yet. The rule is in the pending description of the drawn configuration:
-       iq at tt, settle at every corner and the model's agreement on the extracted netlist,
-       and wc_wires kept in every run that stays schematic.
-     - wisp_column_drawn, pending
+     - The drawn buffer is the listed cell of the models configuration with its layout, so
+       every row of the buffer, the model's fit and agreement and both buffers of the pair run
+       on its extracted netlist. wc_wires was removed with the layout, and only the comparator
+       bench, a design aid, still runs the block schematics.
+     - every row of signoff/wisp_column.toml; wisp_column_drawn
    * - C2
      - A 3-sigma comparator window lets about one buffer in 740 rest with both output stages
        on, and no bench sees it because feedback keeps the output right.
@@ -146,7 +148,7 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
        and the parked supply falls to 4.6 uA.
      - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner;
-       the pair's pair_dead_swing and pair_dead_charge; runs/switch_steps.csv (make switch)
+       the pair's pair_dead_swing and pair_dead_charge; make switch (record not committed)
    * - F2
      - Input fingers of 0.25 um, under the kit generator's 0.30 um, and a mismatch model that
        spreads its width variation over the total width.

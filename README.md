@@ -134,68 +134,11 @@ the decode half on (notes/shifter-floating-output.md).
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/wisp_column.toml` of 2026-12-25 at
-commit feb05c2, on the extracted layout (Magic, capacitance only) of the drawn buffer, nominal
-devices unless sampled. The comparator window alone runs open loop on the block schematics, as a
-design aid. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C),
-fast_hot (ff, 3.6 V, 85 C).
-
-| row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
-|---|---|---|---|---|---|---|---|
-| function_tt, 30 / 600 pF | line.err_mv | 6.5 mV | 4.51 / 4.62 | | | | met |
-| function, 30 pF | line.err_mv | 6.5 mV | 4.51 | 4.22 | 4.63 | 2.54 | met |
-| function, 600 pF | line.err_mv | 6.5 mV | 4.62 | 4.23 | 5.44 | 3.46 | met |
-| iq | iq.max_ua | 8 uA | 5.91 | | | | met |
-| iq_stretch | iq.max_ua | 4 uA | 5.91 | | | | missed (stretch) |
-| settle, 600 pF | settle.t_us | 6 us | 3.66 | 3.45 | 4.73 | 4.05 | met |
-| settle_stretch | settle.t_us | 3 us | 3.66 | | | | missed (stretch) |
-| tracking | track.err_mv | 6.5 mV | 4.05 | 4.20 | 5.76 | 2.76 | met |
-| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | 9.02 | | | | met |
-| overshoot, 30 pF | steps.overshoot_pct | 20 % | 43.6 | 45.4 | 24.9 | 70.6 | pending |
-| overshoot, 1000 pF | steps.overshoot_pct | 20 % | 0.01 | 0.00 | 0.02 | 0.10 | met |
-| stability, 30 pF | steps.ring_mv | 2 mV | 0.29 | 0.00 | 0.76 | 0.00 | met |
-| stability, 1000 pF | steps.ring_mv | 2 mV | 0.06 | 0.00 | 0.19 | 1.08 | met |
-| model_agreement, 600 pF | model.agree_pct | 15 % | 3.92 | 2.73 | 14.7 | 9.70 | met |
-| model_settle, 600 pF | model.settle_us | 6 us | 2.16 | 2.49 | 3.14 | 1.94 | met |
-| pair_function | pair.err_mv | 6.5 mV | | | | | pending, no pair |
-| logic_bench | seq_bench.failures, RTL / gate level | 0 | 0 / 0 | | | | met |
-| logic_reset | seq_reset.unknown_outputs, RTL / gate level | 0 | 0 / 0 | | | | met |
-| flow_setup_slack | seq_flow.setup_slack_ns, worst of slow and fast | 0 ns | 158.2 | | | | met |
-| flow_hold_slack | seq_flow.hold_slack_ns, worst of slow and fast | 0 ns | 0.121 | | | | met |
-| flow_violations | seq_flow.violations | 0 | 0 | | | | met |
-
-The sequencer rows come from `signoff sim signoff/wisp_column.toml BENCH --corner tt` of
-seq_bench, seq_reset and seq_flow, not from that whole run. The routed block has 20 cells (11
-logic cells, 3 clock buffers, 5 port buffers and one hold delay cell) and no detailed-routing,
-antenna or kit DRC violation. The kit's DRC runs without its density rules, which belong to the whole chip.
-
-The two model rows come from `signoff sim` of the model bench at commit 7530031 (see Model),
-not from that run.
-
-The drawn configuration, `signoff run signoff/wisp_column_drawn.toml` of the same commit, passes
-the kit's DRC and LVS, extracts 437 fF of wiring and meets iq_drawn with 5.91 uA at tt. The
-buffer takes 3,325.5 um2 (90.9 by 36.6 um), over the plan's 3,000 um2 budget: the 28-finger N
-pair row and the fold source row set the width. The project's own rule script finds an LU.b
-margin of 14.3 um and a wide-line space margin of 0.14 um. The layout is in doc/layout.png.
-
-The project adds its own rows, judged in the same run:
-
-| row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
-|---|---|---|---|---|---|---|---|
-| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | 6.03 | | | | met |
-| window_spread_low, 30 samples | sigma/mean of the window at 0.1 V | 0.2 | 0.233 | 0.261 | 0.200 | 0.214 | pending |
-| window_spread_mid, 30 samples | same at VDD/2 | 0.2 | 0.146 | 0.163 | 0.124 | 0.133 | met |
-| window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | 0.219 | 0.244 | 0.186 | 0.211 | pending |
-| powerup_level, 30 / 600 pF | powerup.err_mv | 6 mV | 0.15 / 4.62 | 0.23 / 4.23 | 0.90 / 5.19 | 2.57 / 2.57 | met |
-| powerup_iq, 30 / 600 pF | powerup.iq_ua | 8 uA | 5.84 / 5.90 | 5.73 / 5.79 | 5.79 / 5.84 | 6.01 / 6.01 | met |
-| park_hold | park.pp_mv | 2 mV | 0.16 | 0.14 | 0.16 | 0.47 | met |
-| park_iq | park.iq_ua | 8 uA | 3.99 | 3.94 | 3.99 | 4.07 | met |
-| park_settle, 600 pF | park.t_us | 6 us | 2.98 | 3.86 | 4.96 | 2.72 | met |
-
-The window spread per corner comes from `signoff sim signoff/wisp_column.toml comparator --corner
-CORNER` at the same commit. In 300 samples at slow_cold it is 0.244, 0.161 and 0.264, so the
-window stays open at the rails by 3.8 to 4.1 sigma (notes/window-spread.md). The nominal window
-is 9.7, 10.1 and 10.4 mV at tt and 8.7, 8.9 and 9.2 mV at slow_cold.
+Every row at every corner, with the view each figure comes from and the run that made it, is in
+doc/datasheet.md, with the main curves. In 300 mismatch samples at slow_cold the comparator
+window's spread is 0.244, 0.161 and 0.264 at 0.1 V, VDD/2 and VDD - 0.1 V, so the window stays
+open at the rails by 3.8 to 4.1 sigma (notes/window-spread.md). The nominal window is 9.7, 10.1
+and 10.4 mV at tt and 8.7, 8.9 and 9.2 mV at slow_cold.
 
 The minimum stable load, the overshoot of each 30 pF step and the crossings of the operating
 range are recorded outside CI in runs/ (see below), on the extracted layout at commit feb05c2.
@@ -286,12 +229,13 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make seq_flow` | pol_seq through the stock OpenROAD flow into build/flow, then the kit's DRC |
 | `make model` | compiles the Verilog-A model into build/model/wc_model.osdi |
 | `make rules` | measures LU.b and the wide-line spaces on that GDS |
-| `make plots` | redraws doc/layout.png |
+| `make plots` | reruns the datasheet's curves with signoff sim into doc/*.png and runs/datasheet.csv, and redraws doc/layout.png |
 | `make demo` | settling time and line error into 600 pF at typical |
 | `make test` | the rule script, the model, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
 | `make loads` | steps at 1 to 30 pF at every corner and the 30 pF overshoot of each step, into runs/ |
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/ |
+| `make switch` | steps bench through one closed pair switch, as drawn and at half width, 30 pF and 600 pF, every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
@@ -304,9 +248,9 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | runs/stable_load.csv | `make loads` | steps bench at 1, 3, 10, 20 and 30 pF at every corner, extracted layout |
 | runs/overshoot_steps.csv | `make loads` | overshoot of each 20 mV step into 30 pF, per level, direction and corner |
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
-| runs/switch_steps.csv | `make switch` | steps bench through one closed pair switch, as drawn and at half width, 30 pF and 600 pF, every corner |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
+| runs/datasheet.csv | `make plots` | the values behind the datasheet's curves: settled tracking error and supply current per stair, worst overshoot and ringing per load and corner |
 | runs/bench_times.csv | `make times` | wall time of every bench run of the last whole signoff run |
 | runs/ci_time.md | by hand | wall time of the whole CI run on a clean clone |
 

@@ -18,5 +18,5 @@ Each buffer output in the pair carries a 3 pF MIM capacitor (cap_cmim, 45 by 45 
 drift at fast_hot is 1.51 mV. The switch's charge now lands on 4 pF, and the largest swing of a
 parked output in the dead time fell from 35 mV to 10 mV at tt. The two capacitors take
 4,000 um2, more than the drawn buffer's 3,325 um2. 20 mV steps through the switch with the
-capacitor on the output ring at most 1.2 mV into 30 pF and 600 pF at every corner
-(runs/switch_steps.csv).
+capacitor on the output rang at most 1.2 mV into 30 pF and 600 pF at every corner in the runs of
+runs/switch_steps.py (`make switch`), whose record is not committed.

@@ -1,0 +1,228 @@
+# wisp-column datasheet
+
+wisp-column is a unity-gain, rail-to-rail class-B column buffer for LCD source drivers, built on
+the 3.3 V sg13_hv devices of IHP SG13G2. It takes a resistor-string DAC tap at its input and
+drives one panel column. Two complementary input pairs fold into a current-summing stage whose
+split halves are skewed, so they act as two comparators and hold both push-pull output stages
+off while the output sits at its input level. The buffer then draws about 6 uA, its reference
+included. A step wakes one output stage fully, and an rsil resistor of 10 kohm between the
+first-stage output VOUT1 and the column output VOUT damps the loop together with the column
+capacitance. There is no Miller capacitor and no trim.
+
+The polarity-switched pair wisp_pair puts two buffers, four transmission gates and the
+sequencer pol_seq together for dot-inversion drive of two columns.
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | supply | 0 V | ground and substrate |
+| IREF | in | 1 uA into the pin, from VDD | bias current; counted in the supply current |
+| VIN | in | 0 V to VDD | DAC tap, 10 kohm source |
+| VOUT | out | 0.05 V to VDD - 0.05 V | column |
+| EN | in | 3.3 V logic | high to operate, low to park |
+
+## Operating range
+
+| quantity | range |
+|---|---|
+| supply VDD | 3.0 to 3.6 V |
+| temperature | -20 to 85 C |
+| column load | 30 pF (20 pF at every corner but slow_cold) to 1000 pF, 600 pF nominal |
+| input level | 0 V to VDD; tracking is specified from 0.05 V to VDD - 0.05 V |
+| IREF | 1 uA |
+
+The loop is unstable below its minimum stable load. On the extracted layout a 10 pF load holds a
+limit cycle of about 2 V at every corner, 20 pF is stable at tt, slow_hot and fast_hot, and
+slow_cold needs 30 pF (runs/stable_load.csv, `make loads`). A buffer that must sit on a lighter
+node, such as the pair's buffers while their switches are open, has to be parked.
+
+## Modes
+
+| EN | mode | output | supply current |
+|---|---|---|---|
+| high | operate | follows VIN | 5.9 uA at tt |
+| low | park | floating, both output stages off, input tails open | 4.0 uA at tt |
+
+When EN rises the buffer takes over its column at the previous line's level and settles to the
+new one within the settling limit (park_settle).
+
+## Results
+
+Every figure below is judged by `signoff`, whose last line decides sign-off. The buffer's rows
+are taken on the extracted layout of the drawn buffer (Magic, capacitance only) with nominal
+devices unless sampled, the model's rows on the model fitted at the same corner, and the
+comparator window, a design aid, open loop on the block schematics. Corners are tt (3.3 V,
+27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs) and fast_hot
+(ff, 3.6 V, 85 C, bcs).
+
+The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI run of 2026-12-25 on a clean clone of commit 2fedd40 (runs/ci_time.md). Its spec check passed 32 of 35 items, and only the three unmet rows below failed. The buffer rows printed the same figures in the whole run at feb05c2. The pair, whose blocks are not drawn, runs both buffers as the extracted layout and its own blocks and pol_seq's cells as schematics.
+
+| row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, 30 / 600 pF | line.err_mv | 6.5 mV | extracted | 4.51 / 4.62 | | | | met |
+| function, 30 pF | line.err_mv | 6.5 mV | extracted | 4.51 | 4.22 | 4.63 | 2.54 | met |
+| function, 600 pF | line.err_mv | 6.5 mV | extracted | 4.62 | 4.23 | 5.44 | 3.46 | met |
+| iq | iq.max_ua | 8 uA | extracted | 5.91 | | | | met |
+| iq_stretch | iq.max_ua | 4 uA | extracted | 5.91 | | | | missed (stretch) |
+| settle, 600 pF | settle.t_us | 6 us | extracted | 3.66 | 3.45 | 4.73 | 4.05 | met |
+| settle_stretch, 600 pF | settle.t_us | 3 us | extracted | 3.66 | | | | missed (stretch) |
+| tracking | track.err_mv | 6.5 mV | extracted | 4.05 | 4.20 | 5.76 | 2.76 | met |
+| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | extracted | 9.02 | | | | met |
+| overshoot, 30 pF | steps.overshoot_pct | 20 % | extracted | 43.6 | 45.4 | 24.9 | 70.6 | missed, pending |
+| overshoot, 1000 pF | steps.overshoot_pct | 20 % | extracted | 0.01 | 0.00 | 0.02 | 0.10 | met |
+| stability, 30 pF | steps.ring_mv | 2 mV | extracted | 0.29 | 0.00 | 0.76 | 0.00 | met |
+| stability, 1000 pF | steps.ring_mv | 2 mV | extracted | 0.06 | 0.00 | 0.19 | 1.08 | met |
+| model_agreement, 600 pF | model.agree_pct | 15 % | model and extracted | 3.92 | 2.73 | 14.7 | 9.70 | met |
+| model_settle, 600 pF | model.settle_us | 6 us | model | 2.16 | 2.49 | 3.14 | 1.94 | met |
+| pair_function, 600 pF | pair.err_mv | 6.5 mV | pair, buffers extracted | 4.83 | 4.53 | 6.05 | 4.78 | met |
+
+Rows of the project, judged in the same run:
+
+| row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | extracted | 6.03 | | | | met |
+| window_spread_low, 30 samples | sigma/mean of the window at 0.1 V | 0.2 | schematic | 0.233 | 0.261 | 0.200 | 0.214 | missed, pending |
+| window_spread_mid, 30 samples | same at VDD/2 | 0.2 | schematic | 0.146 | 0.163 | 0.124 | 0.133 | met |
+| window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | schematic | 0.219 | 0.244 | 0.186 | 0.211 | missed, pending |
+| powerup_level, 30 / 600 pF | powerup.err_mv | 6 mV | extracted | 0.15 / 4.62 | 0.23 / 4.23 | 0.90 / 5.19 | 2.57 / 2.57 | met |
+| powerup_iq, 30 / 600 pF | powerup.iq_ua | 8 uA | extracted | 5.84 / 5.90 | 5.73 / 5.79 | 5.79 / 5.84 | 6.01 / 6.01 | met |
+| park_hold | park.pp_mv | 2 mV | extracted | 0.16 | 0.14 | 0.16 | 0.47 | met |
+| park_iq | park.iq_ua | 8 uA | extracted | 3.99 | 3.94 | 3.99 | 4.07 | met |
+| park_settle, 600 pF | park.t_us | 6 us | extracted | 2.98 | 3.86 | 4.96 | 2.72 | met |
+
+Unmet rows:
+- The 30 pF overshoot misses the specification's 20 % at every corner (43.6 % at tt, 70.6 % at
+  fast_hot, worst on the 20 mV step up at VDD - 0.1 V). The loop is underdamped at light loads
+  because RC was chosen for 600 pF settling. At fast_hot the overshoot stays above 20 % up to
+  about 100 pF (27 %), and it falls under 3 % from 300 pF at every corner (doc/overshoot_load.png).
+  The planned remedy is a tail switch that hands the idle pair's tail to the live pair near each
+  rail.
+- The comparator window's spread at 0.1 V and VDD - 0.1 V exceeds the project's 0.2 at three
+  corners (up to 0.261 at slow_cold). The window stays open under mismatch by 3.8 to 4.1 sigma
+  in 300 samples at slow_cold, so a few columns in a large panel can rest with both output
+  stages on.
+- The stretch goals (4 uA, 3 us) are missed: 5.91 uA and 3.66 us at tt.
+
+## Curves
+
+![Full-swing steps into 600 pF](settle_600p.png)
+
+Full-swing steps between 0.1 V and VDD - 0.1 V into 600 pF at tt, the extracted buffer with the
+model fitted at tt drawn over it. Both traces come from `signoff sim signoff/wisp_column.toml model --corner tt`, run by `make plots`; the curves below come from the same generator (doc/plots.py) through signoff sim of the track, iq and steps benches.
+
+![Tracking error](tracking.png)
+
+Output minus input on the settled stairs of the track bench (0.05 V to VDD - 0.05 V, up and down,
+30 pF), every corner, extracted layout.
+
+![Supply current](iq_staircase.png)
+
+Settled supply current, IREF included, on each stair of the iq bench at tt, extracted layout.
+The current stays between 5.7 and 5.9 uA over the whole input range in both directions.
+
+![Overshoot against load](overshoot_load.png)
+
+Worst overshoot of the 20 mV steps of the steps bench against the column load at every corner,
+extracted layout. A cross marks a load that holds a limit cycle (ringing over 2 mV from 15 us to
+25 us after a step). The values are in runs/datasheet.csv.
+
+## Model
+
+model/wc_model.va is a Verilog-A model of the buffer for OpenVAF with the pins VDD, VSS, VIN and
+VOUT. The first stage drives an internal VOUT1, which reaches VOUT through RC and is fed back,
+and m times its current goes straight into VOUT. Each stage's current is limited and rolls off
+in triode near the rails. Each output gate is a state pulled on by its comparator beyond plus or
+minus h around the input plus vos, and a window state per side stands for the cross-conduction
+after a slew. The model bench fits it at each corner to block simulations of the extracted
+buffer and then compares both on full-swing steps into 600 pF, which the fit never sees.
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| model.agree_pct, worse edge (%) | 3.92 | 2.73 | 14.7 | 9.70 |
+| model rise / fall (us) | 2.16 / 1.84 | 2.49 / 2.10 | 3.14 / 2.73 | 1.94 / 1.76 |
+| extracted buffer rise / fall (us) | 2.12 / 1.77 | 2.46 / 2.16 | 2.91 / 3.21 | 1.77 / 1.81 |
+| model.agree_1000p_pct | 23.2 | 0.69 | 5.90 | 26.8 |
+| model.agree_30p_pct | 324 | 138 | 248 | 81.5 |
+| rc (kohm) | 9.60 | 9.34 | 12.9 | 9.78 |
+| isrc, isnk (mA) | 0.238, 0.261 | 0.174, 0.210 | 0.149, 0.181 | 0.306, 0.310 |
+| h, vos (mV) | 2.00, 0.14 | 2.11, -0.25 | 2.97, -0.46 | 2.00, -0.65 |
+| ton (ns) | 213 | 203 | 165 | 208 |
+
+The model agrees within 15 % into 600 pF only. Into 1000 pF it is within 27 %, and into 30 pF it
+misses by 80 to 320 %, so it must not be used for light loads. Its four fixed constants (slope
+factor, return to rest, triode floor and 0.2 pF on VOUT1) were chosen while the model was
+developed against the same 600 pF comparison, so the agreement figure is not fully
+out-of-sample. At slow_hot it has 0.3 points of margin. The planted circuit fault that draws RC
+ten times too long is not caught yet: that buffer holds a limit cycle on the 30 pF steps that
+fit t_on, so the model bench stops at two corners instead of printing a failing figure.
+
+## Area and layout
+
+![Layout](layout.png)
+
+The drawn buffer takes 3,325.5 um2 (90.9 by 36.6 um), above the 3,000 um2 budget. The
+28-finger N pair row and the fold source row set its width. It passes the kit's DRC and LVS
+in `signoff run signoff/wisp_column_drawn.toml`, and its wiring adds 437 fF.
+
+## Polarity-switched pair
+
+wisp_pair drives two columns for dot inversion. One buffer follows the positive DAC tap and one
+the negative tap, and four sg13_hv transmission gates route them to COL_ODD and COL_EVEN,
+straight while POL is low and crossed while it is high. The sequencer pol_seq runs on the kit's
+standard cells at 1.2 V. Only its EN and POL cross to 3.3 V through level shifters, and both
+paths are decoded from the one shifted POL, so they exclude each other by construction.
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | buffers, switches, shifters, decode |
+| VDDC | supply | 1.08 to 1.32 V | pol_seq and the shifters' inputs |
+| IREFP, IREFN | in | 1 uA into each pin, from VDD | bias of each buffer |
+| VINP | in | VDD/2 to VDD - 0.1 V | positive DAC tap |
+| VINN | in | 0.1 V to VDD/2 | negative DAC tap |
+| COL_ODD, COL_EVEN | out | the taps' levels | columns, 600 pF each |
+| CLK | in | 1.2 V logic | line clock, 5 MHz tested |
+| RST_N | in | 1.2 V logic | asynchronous reset, low parks both buffers |
+| LD | in | 1.2 V logic | line strobe, synchronous to CLK |
+| POL | in | 1.2 V logic | polarity of the next line |
+
+A strobe sampled at clock edge k drops EN at k. pol_seq takes POL at k + 1 and raises EN at
+k + 2, so both paths are open for two cycles (400 ns at 5 MHz) and POL never changes within a
+cycle of an EN edge. A strobe inside the dead time restarts it. While EN is low the buffers are
+parked, since a buffer left active on the 1 pF of an open switch oscillates. Each buffer output
+carries a 3 pF MIM capacitor that holds the parked output against the output devices' leakage
+while reset holds. A detector of VDDC on VDD keeps EN low and the shifters' outputs clamped until
+VDDC reaches 0.73 to 0.92 V, so VDD may come up first.
+
+The pair is not drawn. Its benches run both buffers as the extracted layout and the rest as
+schematics with 1 pF of estimated routing on each buffer output, pol_seq as the kit's cells from
+its synthesised netlist. The two hold capacitors alone take about 4,000 um2.
+
+| row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| pair_function, 600 pF | pair.err_mv | 6.5 mV | 4.83 | 4.53 | 6.05 | 4.78 | met |
+| pair_dead_swing | pair.dead_pp_mv, each buffer output over a dead time | 100 mV | 9.95 | 8.02 | 8.18 | 12.3 | met |
+| pair_dead_charge | pair.dead_charge_pc, from VDD over a dead time | 6.4 pC | 4.02 | 3.87 | 3.93 | 4.23 | met |
+| pair_powerup_switch | pair_powerup.switch_ua, through the switches, VDDC at 0 | 1 uA | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| pair_powerup_core_off | pair_powerup.iq_core_off_ua, VDD up, VDDC at 0 | 16 uA | 7.98 | 7.89 | 7.97 | 8.14 | met |
+| pair_powerup_iq | pair_powerup.iq_ua, after VDDC is valid | 16 uA | 12.4 | 11.8 | 12.0 | 14.1 | met |
+| pair_powerup_level | pair_powerup.err_mv, after the first strobe | 6.5 mV | 4.68 | 4.53 | 5.21 | 2.60 | met |
+| pair_reset_ring | pair_reset.ring_mv, 15 us to 25 us after a DAC step in reset | 2 mV | 0.52 | 0.44 | 0.43 | 1.51 | met |
+| pair_reset_iq | pair_reset.iq_ua, the same window | 16 uA | 8.69 | 8.28 | 8.42 | 10.2 | met |
+| pair_control_delay | pair_control.delay_ns, EN or POL to the gate drives | 50 ns | 2.32 | 2.45 | 3.28 | 2.33 | met |
+| pair_control_static | pair_control.static_ua, shifters, decode and detector | 0.5 uA | 0.032 | 0.006 | 0.016 | 0.078 | met |
+
+The sequencer's logic rows come from the same run, at tt, since a logic simulation has no
+process corner and the flow times its slow and fast corners itself:
+
+| row | figure | limit | value | status |
+|---|---|---|---|---|
+| logic_bench | seq_bench.failures, RTL and gate level | 0 | 0 and 0 | met |
+| logic_reset | seq_reset.unknown_outputs, RTL and gate level | 0 | 0 and 0 | met |
+| flow_setup_slack | seq_flow.setup_slack_ns, worst of slow and fast | 0 ns | 158.2 | met |
+| flow_hold_slack | seq_flow.hold_slack_ns, worst of slow and fast | 0 ns | 0.121 | met |
+| flow_violations | seq_flow.violations, routing, antenna and the kit's DRC | 0 | 0 | met |
+
+The routed pol_seq has 20 cells (11 logic cells, 3 clock buffers, 5 port buffers and one hold
+delay cell). The kit's DRC runs on it without its density rules, which belong to the whole chip.
