@@ -234,8 +234,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make test` | the rule script, the model, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
 | `make loads` | steps at 1 to 30 pF at every corner and the 30 pF overshoot of each step, into runs/ |
-| `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/ |
-| `make switch` | steps bench through one closed pair switch, as drawn and at half width, 30 pF and 600 pF, every corner, into runs/switch_steps.csv (not recorded yet) |
+| `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
