@@ -21,7 +21,6 @@ CONFIG = "signoff/wisp_column.toml"
 WORK = ROOT / "build" / "plots"
 RECORD = ROOT / "runs" / "datasheet.csv"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
-VDD = {"tt": 3.3, "slow_cold": 3.0, "slow_hot": 3.0, "fast_hot": 3.6}
 LOADS_PF = [20, 30, 50, 100, 300, 1000]
 SETTLED = 0.5e-6  # end of each stair that is averaged, as in the benches' post scripts
 FLOOR_PCT = 1e-3  # overshoot below this is drawn on the axis
