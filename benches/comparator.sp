@@ -11,18 +11,25 @@ vdd vdd 0 {vdd}
 xiref vdd iref iref_source
 
 * OPEN LOOP
-* INN is held at the level and INP swept around it; VOUT1 is left to the output stage
+* INN is held at the level and INP swept around it. VOUT is held at INN's level, where the closed
+* loop rests, and VOUT1 reaches it through RC. With both output stages off a floating VOUT has no
+* operating point but the one that ngspice's transient fallback leaves behind.
 vinn inn 0 0.1
 vinp inp inn 0
+vhold vout inn 0
 xbias iref vbp vcn vcp vdd 0 wc_bias
 xpair inp inn iref vbp vcp fn1 fn2a fn2b fp1 fp2a fp2b vdd 0 vdd 0 wc_inpair
 xsum fn1 fn2a fn2b fp1 fp2a fp2b vbp vcp vcn gp gn vdd 0 wc_sum
 xout gp gn vout1 vout vdd 0 wc_out
-cload vout 0 600p
 
 .options method=gear reltol=1e-4
 .csparam supply={vdd}
 .control
+* A step of 0 deselects the transient operating point, and strict error handling ends the run
+* with exit 1 where gmin and source stepping fail, so no window comes from a point that is not one.
+optran 1 1 1 0 10u 0
+set strict_errorhandling
+
 * window: INP - INN where GP falls through VDD/2, less where GN rises through it
 dc vinp -30m 30m 0.05m
 meas dc gp_low when v(gp)='supply/2' cross=1
