@@ -40,10 +40,9 @@ def settling_time(time, vout, edge, tol, final_window=FINAL_WINDOW) -> float:
 def settling(time, src, vout, tol=6e-3, min_step=0.1, one_edge_ok=False,
              threshold=EDGE_THRESHOLD, final_window=FINAL_WINDOW) -> dict:
     counted = [edge for edge in edges(time, src, threshold) if abs(edge.step) >= min_step]
-    rising = [settling_time(time, vout, edge, tol, final_window)
-              for edge in counted if edge.rising]
-    falling = [settling_time(time, vout, edge, tol, final_window)
-               for edge in counted if not edge.rising]
+    timed = [(settling_time(time, vout, edge, tol, final_window), edge) for edge in counted]
+    rising = [taken for taken, edge in timed if edge.rising]
+    falling = [taken for taken, edge in timed if not edge.rising]
 
     if not rising and not falling:
         raise WaveformError(f"no edge of {min_step:g} V or more in the stimulus")
@@ -52,11 +51,14 @@ def settling(time, src, vout, tol=6e-3, min_step=0.1, one_edge_ok=False,
             if not found:
                 raise WaveformError(f"no {name} edge of {min_step:g} V or more in the stimulus")
 
-    figures = {"t_us": max(rising + falling) * 1e6}
+    slowest, worst = max(timed, key=lambda pair: pair[0])
+    figures = {"t_us": slowest * 1e6}
     if rising:
         figures["t_rise_us"] = max(rising) * 1e6
     if falling:
         figures["t_fall_us"] = max(falling) * 1e6
+    figures["worst_from_v"] = worst.before
+    figures["worst_to_v"] = worst.after
     return figures
 
 
@@ -68,7 +70,8 @@ def measure(path, src="v(src)", vout="v(vout)", **options) -> dict:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="measure.settle",
-        description="Settling time of vout after each edge of src, worst over edges.")
+        description="Settling time of vout after each edge of src, worst over edges, "
+                    "and the levels of the worst edge.")
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR if set")
     parser.add_argument("--src", default="v(src)", help="stimulus column (default %(default)s)")
     parser.add_argument("--vout", default="v(vout)", help="output column (default %(default)s)")

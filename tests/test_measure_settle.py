@@ -48,6 +48,23 @@ def test_first_order_settles_in_tau_ln_step_over_tol(staircase, taus, slow, side
     assert figures[fast] == pytest.approx(expected_us(0.2e-6, 3.1), rel=1e-3)
 
 
+@pytest.mark.parametrize("taus, worst", [
+    ((1.2e-6, 0.3e-6, 0.3e-6, 0.3e-6), (0.1, 2.0)),
+    ((0.3e-6, 0.3e-6, 1.2e-6, 0.3e-6), (3.2, 2.0)),
+    ((0.3e-6, 0.3e-6, 0.3e-6, 1.2e-6), (2.0, 0.1)),
+])
+def test_worst_edge_is_named_by_its_levels(staircase, taus, worst):
+    levels = [0.1, 2.0, 3.2, 2.0, 0.1]
+    time, src, edge_times = staircase(levels, plateau=20e-6)
+    vout = first_order(time, levels, edge_times, taus)
+
+    figures = settling(time, src, vout, tol=TOL)
+
+    step = worst[1] - worst[0]
+    assert figures["t_us"] == pytest.approx(expected_us(1.2e-6, step), rel=1e-3)
+    assert (figures["worst_from_v"], figures["worst_to_v"]) == pytest.approx(worst, abs=1e-9)
+
+
 def test_partial_step_counts_and_small_step_does_not(staircase):
     levels = [0.1, 1.65, 1.67, 0.1]
     time, src, edge_times = staircase(levels, plateau=20e-6)
@@ -65,7 +82,8 @@ def test_output_on_the_ramp_settles_when_the_ramp_enters_the_band(staircase):
     figures = settling(time, src, src + 2e-3, tol=TOL)
 
     ramp_us = 0.02 * (1 - TOL / 0.2)
-    assert figures == pytest.approx({"t_us": ramp_us, "t_rise_us": ramp_us, "t_fall_us": ramp_us})
+    assert figures == pytest.approx({"t_us": ramp_us, "t_rise_us": ramp_us, "t_fall_us": ramp_us,
+                                     "worst_from_v": 1.0, "worst_to_v": 1.2})
 
 
 # REFUSALS
@@ -78,7 +96,8 @@ def test_one_direction_needs_its_option(staircase):
     with pytest.raises(WaveformError, match="no falling edge"):
         settling(time, src, vout)
     assert settling(time, src, vout, one_edge_ok=True) == pytest.approx(
-        {"t_us": expected_us(0.5e-6, 3.1), "t_rise_us": expected_us(0.5e-6, 3.1)}, rel=1e-3)
+        {"t_us": expected_us(0.5e-6, 3.1), "t_rise_us": expected_us(0.5e-6, 3.1),
+         "worst_from_v": 0.1, "worst_to_v": 3.2}, rel=1e-3)
 
 
 def test_output_still_moving_at_plateau_end_is_refused(staircase):
@@ -105,11 +124,13 @@ def test_cli_reads_file_relative_to_signoff_dir(staircase, write_waveform, cli_f
 
     assert figures == pytest.approx({"t_us": expected_us(0.8e-6, 3.1),
                                      "t_rise_us": expected_us(0.8e-6, 3.1),
-                                     "t_fall_us": expected_us(0.2e-6, 3.1)}, rel=1e-3)
+                                     "t_fall_us": expected_us(0.2e-6, 3.1),
+                                     "worst_from_v": 0.1, "worst_to_v": 3.2}, rel=1e-3)
 
 
 def test_cli_measures_clean_record(clean_file, cli_figures):
-    assert set(cli_figures("measure.settle", clean_file)) == {"t_us", "t_rise_us", "t_fall_us"}
+    assert set(cli_figures("measure.settle", clean_file)) == {"t_us", "t_rise_us", "t_fall_us",
+                                                              "worst_from_v", "worst_to_v"}
 
 
 def test_cli_fails_on_garbled_file(garbled_file, run_cli):
