@@ -39,8 +39,8 @@ let rise_peak_ua = -1e6*rise_low
 let peak_ua = -1e6*all_low
 print ramp_peak_ua hold_peak_ua rise_peak_ua peak_ua
 
-* The buffer's own current leaves out what it sources into the column. When the output wakes at
-* about 1 V of VDD it charges 600 pF from near 0 V to the tap, about 10 uA for 20 us.
+* The buffer's own current leaves out what it sources into the column. At tt the output wakes at
+* about 1 V of VDD and charges 600 pF from near 0 V to the tap, about 10 uA for 20 us.
 let column = @cload[i]
 let own = -i(vdd) - column*(column gt 0)
 meas tran own_high max own from=0 to=$&stop

@@ -179,3 +179,42 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        The clamps' leakage is measured (39 nA at fast_hot), the iq staircase goes up and down,
        and a power-up bench is a row at every corner.
      - window_spread rows; iq; powerup_level and powerup_iq
+
+Review of the drawn buffer
+--------------------------
+
+The drawn buffer was reviewed with its model and the pair. The rows below are the findings on
+its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - B1
+     - The settle bench landed only on the rails and mid-scale, while a rise from 0.1 V to
+       2.0 V or 2.2 V settles later (4.88 and 4.86 us at slow_hot against 4.73 us).
+     - costs margin
+     - The bench also lands on 0.5, 1.0, 1.5, 2.0, 2.2, 2.5 V and VDD - 0.6 V from each end
+       and prints the levels of its slowest edge. Its worst is now 4.88 us at slow_hot
+       (0.1 V to 2.0 V).
+     - settle at every corner
+   * - B2
+     - The comparator bench's operating point came from ngspice's transient fallback in one
+       sample at slow_cold, because VOUT1 and VOUT float open loop with both output stages off.
+     - costs a row
+     - VOUT is held at INN's level, and the deck turns the fallback off and stops where no
+       operating point is found (notes/comparator-operating-point.md).
+     - window_spread rows at every corner
+   * - L5
+     - On power-up two cross mirrors could form a loop of gain near one while VDD is below
+       about 2 V, and no bench held the supply there.
+     - blocks
+     - A slow power-up holds VDD at 1.8 V for 0.5 ms. The supply less the column's charge peaks
+       at 5.8 to 6.0 uA, within 2 nA of its settled value, and the hold draws 5.6 to 6.3 uA.
+     - powerup_hold_peak, powerup_hold_supply, powerup_hold_level and powerup_hold_iq at every
+       corner

@@ -57,7 +57,7 @@ comparator window, a design aid, open loop on the block schematics. Corners are 
 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs) and fast_hot
 (ff, 3.6 V, 85 C, bcs).
 
-The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI run of 2026-12-25 on a clean clone of commit 2fedd40 (runs/ci_time.md). Its spec check passed 32 of 35 items, and only the three unmet rows below failed. The buffer rows printed the same figures in the whole run at feb05c2. The pair, whose blocks are not drawn, runs both buffers as the extracted layout and its own blocks and pol_seq's cells as schematics.
+The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI run of 2026-12-25 on a clean clone of commit 2fedd40 (runs/ci_time.md). Its spec check passed 32 of 35 items, and only the three unmet rows below failed. The buffer rows printed the same figures in the whole run at feb05c2. The settle row and the slow power-up rows were run later, one bench and corner at a time, at commit 6754d32 (`signoff sim signoff/wisp_column.toml settle --corner CORNER` and `signoff sim signoff/wisp_column.toml powerup_hold --corner CORNER --at cload=LOAD`), after the settle bench gained its end levels. The comparator bench, which now holds VOUT at the input level, gave the same windows at that commit. The pair, whose blocks are not drawn, runs both buffers as the extracted layout and its own blocks and pol_seq's cells as schematics.
 
 | row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
@@ -66,8 +66,8 @@ The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI
 | function, 600 pF | line.err_mv | 6.5 mV | extracted | 4.62 | 4.23 | 5.44 | 3.46 | met |
 | iq | iq.max_ua | 8 uA | extracted | 5.91 | | | | met |
 | iq_stretch | iq.max_ua | 4 uA | extracted | 5.91 | | | | missed (stretch) |
-| settle, 600 pF | settle.t_us | 6 us | extracted | 3.66 | 3.45 | 4.73 | 4.05 | met |
-| settle_stretch, 600 pF | settle.t_us | 3 us | extracted | 3.66 | | | | missed (stretch) |
+| settle, 600 pF | settle.t_us | 6 us | extracted | 3.77 | 3.58 | 4.88 | 4.09 | met |
+| settle_stretch, 600 pF | settle.t_us | 3 us | extracted | 3.77 | | | | missed (stretch) |
 | tracking | track.err_mv | 6.5 mV | extracted | 4.05 | 4.20 | 5.76 | 2.76 | met |
 | offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | extracted | 9.02 | | | | met |
 | overshoot, 30 pF | steps.overshoot_pct | 20 % | extracted | 43.6 | 45.4 | 24.9 | 70.6 | missed, pending |
@@ -78,7 +78,7 @@ The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI
 | model_settle, 600 pF | model.settle_us | 6 us | model | 2.16 | 2.49 | 3.14 | 1.94 | met |
 | pair_function, 600 pF | pair.err_mv | 6.5 mV | pair, buffers extracted | 4.83 | 4.53 | 6.05 | 4.78 | met |
 
-Rows of the project, judged in the same run:
+Rows of the project, judged in the same run (the slow power-up rows at 6754d32 as above):
 
 | row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
@@ -88,9 +88,24 @@ Rows of the project, judged in the same run:
 | window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | schematic | 0.219 | 0.244 | 0.186 | 0.211 | missed, pending |
 | powerup_level, 30 / 600 pF | powerup.err_mv | 6 mV | extracted | 0.15 / 4.62 | 0.23 / 4.23 | 0.90 / 5.19 | 2.57 / 2.57 | met |
 | powerup_iq, 30 / 600 pF | powerup.iq_ua | 8 uA | extracted | 5.84 / 5.90 | 5.73 / 5.79 | 5.79 / 5.84 | 6.01 / 6.01 | met |
+| powerup_hold_peak, 30 / 600 pF | powerup_hold.own_peak_ua | 16 uA | extracted | 5.90 / 5.90 | 5.80 / 5.80 | 5.84 / 5.84 | 6.01 / 6.01 | met |
+| powerup_hold_supply, 30 / 600 pF | powerup_hold.hold_peak_ua | 16 uA | extracted | 5.69 / 6.20 | 5.56 / 6.07 | 5.67 / 6.19 | 5.77 / 6.28 | met |
+| powerup_hold_level, 30 / 600 pF | powerup_hold.err_mv | 6 mV | extracted | 4.35 / 4.62 | 3.97 / 4.23 | 4.72 / 5.19 | 2.57 / 2.57 | met |
+| powerup_hold_iq, 30 / 600 pF | powerup_hold.iq_ua | 8 uA | extracted | 5.90 / 5.90 | 5.79 / 5.79 | 5.83 / 5.84 | 6.01 / 6.01 | met |
 | park_hold | park.pp_mv | 2 mV | extracted | 0.16 | 0.14 | 0.16 | 0.47 | met |
 | park_iq | park.iq_ua | 8 uA | extracted | 3.99 | 3.94 | 3.99 | 4.07 | met |
 | park_settle, 600 pF | park.t_us | 6 us | extracted | 2.98 | 3.86 | 4.96 | 2.72 | met |
+
+The settle bench steps between 0.1 V and VDD - 0.1 V both ways, between mid-scale and either
+end, and to 0.5, 1.0, 1.5, 2.0, 2.2, 2.5 V and VDD - 0.6 V from each end, 34 edges in all. The
+slowest edge rises from 0.1 V to 2.2 V at tt (3.77 us) and to 2.0 V at slow_cold and slow_hot
+(3.58 and 4.88 us), and falls from VDD - 0.1 V to 1.5 V at fast_hot (4.09 us). The bench prints
+its levels as settle.worst_from_v and settle.worst_to_v.
+
+In the slow power-up (1.8 V/ms, 0.5 ms at 1.8 V) the output wakes at about 1 V of VDD at tt and
+charges the column to the tap, which draws up to 15.2 uA from VDD into 600 pF at tt and 17.4 uA
+at slow_cold. Less that charge the supply peaks at 5.8 to 6.0 uA, within 2 nA of its settled
+value, and during the hold it stays at 5.6 to 6.3 uA.
 
 Unmet rows:
 - The 30 pF overshoot misses the specification's 20 % at every corner (43.6 % at tt, 70.6 % at
@@ -103,7 +118,7 @@ Unmet rows:
   corners (up to 0.261 at slow_cold). The window stays open under mismatch by 3.8 to 4.1 sigma
   in 300 samples at slow_cold, so a few columns in a large panel can rest with both output
   stages on.
-- The stretch goals (4 uA, 3 us) are missed: 5.91 uA and 3.66 us at tt.
+- The stretch goals (4 uA, 3 us) are missed: 5.91 uA and 3.77 us at tt.
 
 ## Curves
 
