@@ -86,7 +86,7 @@ sweeps:
 	$(PYTHON) runs/rc_damping.py
 	$(PYTHON) runs/output_sizing.py
 
-# recorded outside CI: minimum stable load and the 30 pF overshoot of each step
+# recorded outside CI: minimum stable load, each 30 pF step at IREF 1 and 2 uA, and GP and GN behind them
 loads:
 	$(PYTHON) runs/light_load.py
 

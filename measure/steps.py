@@ -1,6 +1,9 @@
 import argparse
 import sys
 
+import numpy as np
+
+from measure.settle import settling_time
 from measure.waveform import (EDGE_THRESHOLD, WaveformError, edges, join_negative, load,
                               peak_to_peak, positive, run, window, window_mean)
 
@@ -8,20 +11,108 @@ MAX_SMALL = 0.05
 FINAL_WINDOW = 0.5e-6
 RING_START = 15e-6
 RING_STOP = 25e-6
+PEAK_SPAN = 2e-6
+DRIFT_START = 2e-6
+GATE_BAND = 20e-3
 
 
-def overshoot(time, vout, edge, final_window=FINAL_WINDOW) -> float:
+# EACH STEP
+
+def final_level(time, values, edge, final_window=FINAL_WINDOW) -> float:
     plateau = edge.plateau
     if plateau.length < final_window:
         raise WaveformError(
             f"plateau after the edge at {edge.time:.6g} s lasts {plateau.length:.6g} s, "
             f"shorter than the {final_window:.6g} s final-value window")
-    final = window_mean(time, vout, plateau.end - final_window, plateau.end)
+    return window_mean(time, values, plateau.end - final_window, plateau.end)
 
-    _, samples = window(time, vout, edge.time, plateau.end)
-    direction = 1.0 if edge.rising else -1.0
-    excursion = max(0.0, float((direction * (samples - final)).max()))
+
+def _samples(time, values, start, stop):
+    times, samples = window(time, values, start, stop)
+    if not np.isfinite(samples).all():
+        raise WaveformError(f"non-finite sample between {start:.6g} s and {stop:.6g} s")
+    return times, samples
+
+
+def _within(edge, span, what):
+    if edge.time + span > edge.plateau.end:
+        raise WaveformError(
+            f"plateau after the edge at {edge.time:.6g} s ends {edge.plateau.end - edge.time:.6g} s "
+            f"after it, before the end of the {what} at {span:.6g} s")
+
+
+def _direction(edge) -> float:
+    return 1.0 if edge.rising else -1.0
+
+
+def overshoot(time, vout, edge, final_window=FINAL_WINDOW) -> float:
+    final = final_level(time, vout, edge, final_window)
+    _, samples = _samples(time, vout, edge.time, edge.plateau.end)
+    excursion = max(0.0, float((_direction(edge) * (samples - final)).max()))
     return 100.0 * excursion / abs(edge.step)
+
+
+def peak_mv(time, vout, edge, span=PEAK_SPAN, final_window=FINAL_WINDOW) -> float:
+    _within(edge, span, "peak window")
+    final = final_level(time, vout, edge, final_window)
+    _, samples = _samples(time, vout, edge.time, edge.time + span)
+    return 1e3 * max(0.0, float((_direction(edge) * (samples - final)).max()))
+
+
+def deviation_mv(time, values, edge, at, final_window=FINAL_WINDOW) -> float:
+    _within(edge, at, "deviation's instant")
+    final = final_level(time, values, edge, final_window)
+    _, samples = _samples(time, values, edge.time + at, edge.plateau.end)
+    return 1e3 * (float(samples[0]) - final)
+
+
+def drift_mv(time, vout, edge, start=DRIFT_START, final_window=FINAL_WINDOW) -> float:
+    # positive while the output still moves away from the level before the step
+    if edge.time + start > edge.plateau.end - final_window:
+        raise WaveformError(
+            f"drift from {start:.6g} s after the edge at {edge.time:.6g} s starts inside the "
+            f"final-value window of its plateau")
+    return -_direction(edge) * deviation_mv(time, vout, edge, start, final_window)
+
+
+def gate_off_us(time, gate, edge, threshold, rest_high) -> float:
+    times, samples = _samples(time, gate, edge.time, edge.plateau.end)
+    away = samples < threshold if rest_high else samples > threshold
+    if away[-1]:
+        raise WaveformError(
+            f"gate is not back {'above' if rest_high else 'below'} {threshold:g} V by the end of "
+            f"the plateau at {edge.plateau.end:.6g} s")
+    if not away.any():
+        return 0.0
+
+    last = int(np.flatnonzero(away)[-1])
+    fraction = (threshold - samples[last]) / (samples[last + 1] - samples[last])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    return 1e6 * float(crossing - edge.time)
+
+
+def gate_rest_us(time, gate, edge, band=GATE_BAND, final_window=FINAL_WINDOW) -> float:
+    _samples(time, gate, edge.time, edge.plateau.end)
+    return 1e6 * settling_time(time, gate, edge, band, final_window)
+
+
+def small_steps(time, src, max_small=MAX_SMALL, threshold=EDGE_THRESHOLD) -> list:
+    return [edge for edge in edges(time, src, threshold) if abs(edge.step) <= max_small]
+
+
+def each_step(time, src, vout, max_small=MAX_SMALL, final_window=FINAL_WINDOW,
+              threshold=EDGE_THRESHOLD) -> list:
+    found = small_steps(time, src, max_small, threshold)
+    if not found:
+        raise WaveformError(f"no step of {max_small * 1e3:g} mV or less in the stimulus")
+    return [{"edge": edge,
+             "overshoot_pct": overshoot(time, vout, edge, final_window),
+             "peak_mv": peak_mv(time, vout, edge, final_window=final_window),
+             "drift_mv": drift_mv(time, vout, edge, final_window=final_window)}
+            for edge in found]
+
+
+# WORST STEP
 
 
 def ringing(time, vout, edge, start=RING_START, stop=RING_STOP) -> float:

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.steps import steps
+from measure.steps import (deviation_mv, drift_mv, each_step, gate_off_us, gate_rest_us, overshoot,
+                           peak_mv, small_steps, steps)
 from measure.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -194,3 +195,163 @@ def test_cli_fails_on_garbled_file(garbled_file, run_cli):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "measure.steps: error:" in result.stderr
+
+
+# EACH STEP
+
+def creep(time, start, size, length=16e-6):
+    # a ramp of size volts over length seconds from start on
+    return size * np.clip((time - start) / length, 0.0, 1.0)
+
+
+def only_edge(time, src, index=0):
+    return small_steps(time, src)[index]
+
+
+@pytest.mark.parametrize("levels", [UP[:2], DOWN[:2]], ids=["rising", "falling"])
+def test_peak_counts_the_first_2_us_and_overshoot_the_whole_plateau(staircase, levels):
+    time, src, edge_times = staircase(levels, plateau=PLATEAU)
+    sign = math.copysign(1.0, levels[1] - levels[0])
+    # peaks of 3 mV at 1.5 us and 6 mV at 3.5 us
+    early = pulse(time, edge_times[0] + 1.3e-6, tau=0.2e-6)
+    late = pulse(time, edge_times[0] + 3.3e-6, tau=0.2e-6)
+    vout = src + sign * (3e-3 * early + 6e-3 * late)
+    edge = only_edge(time, src)
+
+    assert peak_mv(time, vout, edge) == pytest.approx(3.0, rel=1e-6)
+    assert overshoot(time, vout, edge) == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [UP[:2], DOWN[:2]], ids=["rising", "falling"])
+def test_peak_against_the_step_is_zero(staircase, levels):
+    time, src, edge_times = staircase(levels, plateau=PLATEAU)
+    sign = math.copysign(1.0, levels[1] - levels[0])
+    vout = src - sign * 3e-3 * pulse(time, edge_times[0])
+
+    assert peak_mv(time, vout, only_edge(time, src)) == 0.0
+
+
+@pytest.mark.parametrize("levels", [UP[:2], DOWN[:2]], ids=["rising", "falling"])
+@pytest.mark.parametrize("away", [True, False], ids=["away_from_start", "back_to_start"])
+def test_drift_is_signed_positive_away_from_the_start_level(staircase, levels, away):
+    time, src, edge_times = staircase(levels, plateau=PLATEAU)
+    sign = math.copysign(1.0, levels[1] - levels[0]) * (1 if away else -1)
+    # 0.1 mV/us from the edge on for 16 us: 0.2 mV by 2 us, 1.6 mV in all
+    vout = src + sign * creep(time, edge_times[0], 1.6e-3)
+    edge = only_edge(time, src)
+
+    assert drift_mv(time, vout, edge) == pytest.approx(1.4 if away else -1.4, rel=1e-6)
+    # a creep back to the start leaves the first 2 us beyond the final level
+    assert peak_mv(time, vout, edge) == pytest.approx(0.0 if away else 1.6, abs=5e-3)
+    assert overshoot(time, vout, edge) == pytest.approx(0.0 if away else 8.0, abs=0.03)
+
+
+@pytest.mark.parametrize("levels", [UP, DOWN], ids=["up_down", "down_up"])
+@pytest.mark.parametrize("sizes", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)], ids=["larger_first", "larger_last"])
+def test_each_step_keeps_the_order_of_the_edges(staircase, levels, sizes):
+    time, src, edge_times = staircase(levels, plateau=PLATEAU)
+    vout = src.copy()
+    for edge_time, before, after, size in zip(edge_times, levels, levels[1:], sizes):
+        sign = math.copysign(1.0, after - before)
+        # a pulse of twice the creep peaks one creep beyond the final level
+        vout += sign * (2 * size * pulse(time, edge_time, tau=0.1e-6) + creep(time, edge_time + 2e-6, size))
+
+    records = each_step(time, src, vout)
+
+    assert [record["edge"].time for record in records] == edge_times
+    assert [record["peak_mv"] for record in records] == pytest.approx([1e3 * size for size in sizes])
+    assert [record["drift_mv"] for record in records] == pytest.approx([1e3 * size for size in sizes])
+    assert [record["overshoot_pct"] for record in records] == \
+        pytest.approx([100 * size / 0.02 for size in sizes], rel=1e-6)
+
+
+def test_deviation_is_signed_and_taken_at_its_instant(staircase):
+    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
+    late = np.maximum(time - edge_times[0], 0.0)
+    gate = 3.35 + np.where(time > edge_times[0], -0.11 * np.exp(-late / 2e-6), 0.0)
+
+    assert deviation_mv(time, gate, only_edge(time, src), 2e-6) == \
+        pytest.approx(-110 * math.exp(-1), rel=1e-4)
+
+
+# GATE RETURN
+
+def gate_dip(time, edge_time, rest, corners):
+    # piecewise linear from rest through (seconds after the edge, volts) corners back to rest
+    times = [0.0, edge_time] + [edge_time + at for at, _ in corners] + [time[-1]]
+    levels = [rest, rest] + [level for _, level in corners] + [rest]
+    return np.interp(time, times, levels)
+
+
+@pytest.mark.parametrize("gate, rest_high, threshold, corners, expected", [
+    ("gp", True, 3.1, [(0.1e-6, 2.85), (0.5e-6, 3.25), (1e-6, 3.35)], 0.35),
+    ("gn", False, 0.5, [(0.1e-6, 0.8), (0.5e-6, 0.4), (1e-6, 0.3)], 0.4),
+    ("gp_twice", True, 3.1, [(0.1e-6, 2.85), (0.5e-6, 3.25), (3e-6, 3.35), (3.1e-6, 3.0),
+                             (3.3e-6, 3.2), (4e-6, 3.35)], 3.2),
+])
+def test_gate_off_time_is_the_last_return_past_the_threshold(staircase, gate, rest_high, threshold,
+                                                             corners, expected):
+    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
+    rest = 3.35 if rest_high else 0.3
+    values = gate_dip(time, edge_times[0], rest, corners)
+
+    assert gate_off_us(time, values, only_edge(time, src), threshold, rest_high) == \
+        pytest.approx(expected, rel=1e-6)
+
+
+def test_gate_that_never_leaves_its_rest_side_returns_at_once(staircase):
+    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
+    values = gate_dip(time, edge_times[0], 3.35, [(0.1e-6, 3.2), (0.5e-6, 3.35)])
+
+    assert gate_off_us(time, values, only_edge(time, src), 3.1, True) == 0.0
+
+
+def test_gate_on_the_wrong_side_at_the_end_is_refused(staircase):
+    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
+    values = gate_dip(time, edge_times[0], 3.35, [(0.1e-6, 2.85), (0.5e-6, 3.25)])
+
+    with pytest.raises(WaveformError, match="not back below 0.5 V"):
+        gate_off_us(time, values, only_edge(time, src), 0.5, False)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["from_above", "from_below"])
+def test_gate_rest_time_is_tau_ln_offset_over_band(staircase, sign):
+    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
+    late = np.maximum(time - edge_times[0], 0.0)
+    gate = 3.35 + np.where(time > edge_times[0], sign * 0.11 * np.exp(-late / 2e-6), 0.0)
+
+    assert gate_rest_us(time, gate, only_edge(time, src)) == \
+        pytest.approx(2.0 * math.log(0.11 / 0.02), rel=1e-3)
+
+
+# EACH STEP, REFUSED
+
+def test_plateau_shorter_than_the_peak_window_is_refused(staircase):
+    time, src, _ = staircase(UP[:2], plateau=1.5e-6)
+
+    with pytest.raises(WaveformError, match="peak window"):
+        peak_mv(time, src, only_edge(time, src))
+    with pytest.raises(WaveformError, match="drift"):
+        drift_mv(time, src, only_edge(time, src))
+
+
+@pytest.mark.parametrize("figure, at", [("peak", 1e-6), ("drift", 5e-6), ("off", 5e-6), ("rest", 5e-6)])
+def test_non_finite_sample_after_the_edge_is_refused(staircase, figure, at):
+    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
+    values = src.copy()
+    values[np.searchsorted(time, edge_times[0] + at)] = np.nan
+    edge = only_edge(time, src)
+    call = {"peak": lambda: peak_mv(time, values, edge),
+            "drift": lambda: drift_mv(time, values, edge),
+            "off": lambda: gate_off_us(time, values, edge, 0.5, False),
+            "rest": lambda: gate_rest_us(time, values, edge)}[figure]
+
+    with pytest.raises(WaveformError, match="non-finite"):
+        call()
+
+
+def test_record_without_a_small_step_has_no_step_figures(staircase):
+    time, src, _ = staircase([0.1, 3.2], plateau=PLATEAU)
+
+    with pytest.raises(WaveformError, match="no step of 50 mV or less"):
+        each_step(time, src, src)

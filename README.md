@@ -233,7 +233,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make demo` | settling time and line error into 600 pF at typical |
 | `make test` | the rule script, the model, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
-| `make loads` | steps at 1 to 30 pF at every corner and the 30 pF overshoot of each step, into runs/ |
+| `make loads` | steps at 1 to 30 pF at every corner, each 30 pF step with IREF at 1 and 2 uA, and GP and GN through those steps, into runs/ |
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
@@ -245,7 +245,9 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | file | made by | contents |
 |---|---|---|
 | runs/stable_load.csv | `make loads` | steps bench at 1, 3, 10, 20 and 30 pF at every corner, extracted layout |
-| runs/overshoot_steps.csv | `make loads` | overshoot of each 20 mV step into 30 pF, per level, direction and corner |
+| runs/overshoot_steps.csv | `make loads` | overshoot, peak within 2 us and drift from 2 us on of each 20 mV step into 30 pF, per level, direction, corner and IREF, extracted layout |
+| runs/gate_return.csv | `make loads` | GP's and GN's rest level and return times after each of those steps (runs/gate_steps.sp), extracted layout |
+| runs/gate_leakage.csv | `make loads` | rest margin and leakage at GP and GN after each of those steps (runs/gate_rest.sp), schematic |
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
@@ -268,6 +270,6 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | tb/ | the sequencer's testbench, its reset test and the pair's behavioural model |
 | flow/ | synthesis, the netlist converter and the OpenROAD flow script with its configuration |
 | tests/ | pytest for measure/, the rule script and the flow scripts, test cases and the planted faults |
-| runs/ | recorded sweeps and their scripts |
+| runs/ | recorded sweeps, their scripts and the decks and configurations that only they run |
 | doc/ | design review and the layout picture |
 | notes/ | design failures, with cause and fix |
