@@ -75,22 +75,6 @@ def drift_mv(time, vout, edge, start=DRIFT_START, final_window=FINAL_WINDOW) -> 
     return -_direction(edge) * deviation_mv(time, vout, edge, start, final_window)
 
 
-def gate_off_us(time, gate, edge, threshold, rest_high) -> float:
-    times, samples = _samples(time, gate, edge.time, edge.plateau.end)
-    away = samples < threshold if rest_high else samples > threshold
-    if away[-1]:
-        raise WaveformError(
-            f"gate is not back {'above' if rest_high else 'below'} {threshold:g} V by the end of "
-            f"the plateau at {edge.plateau.end:.6g} s")
-    if not away.any():
-        return 0.0
-
-    last = int(np.flatnonzero(away)[-1])
-    fraction = (threshold - samples[last]) / (samples[last + 1] - samples[last])
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
-    return 1e6 * float(crossing - edge.time)
-
-
 def gate_rest_us(time, gate, edge, band=GATE_BAND, final_window=FINAL_WINDOW) -> float:
     _samples(time, gate, edge.time, edge.plateau.end)
     return 1e6 * settling_time(time, gate, edge, band, final_window)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import gates as gate_currents  # noqa: E402
 from measure.steps import (FINAL_WINDOW, GATE_BAND, deviation_mv, drift_mv, final_level,  # noqa: E402
-                           gate_off_us, gate_rest_us, overshoot, peak_mv, small_steps)
+                           gate_rest_us, overshoot, peak_mv, small_steps)
 from measure.waveform import EDGE_THRESHOLD, WaveformError, load  # noqa: E402
 
 PROJECT_CONFIG = ROOT / "signoff" / "wisp_column.toml"
@@ -27,9 +27,8 @@ STEPS_LOAD_PF = 30
 IREFS_UA = [1, 2]  # the deck's own IREF and the reference case of twice every current
 LEVELS = [("0.1", lambda vdd: 0.1), ("vdd/2", lambda vdd: vdd / 2), ("vdd-0.1", lambda vdd: vdd - 0.1)]
 DIRECTIONS = ["up", "down"]
-GATE_OFF = 0.5  # GP above VDD - 0.5 V, GN below 0.5 V
 GATE_AT = 2e-6
-SUPPLY_RATIO = (1.5, 2.5)  # initial supply current at 2 uA over that at 1 uA
+SUPPLY_RATIO = (1.5, 3.0)  # initial supply at 2 uA over 1 uA, above 2 where the outputs conduct at rest
 REFERENCE_TOLERANCE = 0.1
 OVERSHOOT_MATCH = 0.01  # percentage points between gate_steps and steps
 PARALLEL = 2  # simulations at once, each signoff sim on one core
@@ -305,10 +304,9 @@ def gate_steps(folder, vdd):
     rows = []
     for label, direction, edge in labelled_steps(time, data["v(dac)"], vdd):
         row = {"level": label, "direction": direction}
-        for name, rest_high, threshold in (("gp", True, vdd - GATE_OFF), ("gn", False, GATE_OFF)):
+        for name in ("gp", "gn"):
             gate = data[f"v(xdut.{name})"]
             row[f"{name}_rest_v"] = rounded(final_level(time, gate, edge), 4)
-            row[f"{name}_off_us"] = rounded(gate_off_us(time, gate, edge, threshold, rest_high), 3)
             row[f"{name}_return_us"] = rounded(gate_rest_us(time, gate, edge), 3)
             row[f"{name}_at_2us_mv"] = rounded(deviation_mv(time, gate, edge, GATE_AT), 1)
         row["overshoot_pct"] = rounded(overshoot(time, data["v(vout)"], edge), 2)
@@ -429,7 +427,7 @@ def main():
     # STEPS AT 30 PF
     step_names = ["corner", "level", "direction", "iref_ua", "overshoot_pct", "peak_mv", "drift_mv", "error"]
     return_names = ["corner", "iref_ua", "level", "direction", "overshoot_pct"] + [
-        f"{gate}_{figure}" for gate in ("gp", "gn") for figure in ("rest_v", "off_us", "return_us", "at_2us_mv")
+        f"{gate}_{figure}" for gate in ("gp", "gn") for figure in ("rest_v", "return_us", "at_2us_mv")
     ] + ["error"]
     leakage_names = ["corner", "iref_ua", "level", "direction", "reference_ua"] + [
         f"{gate}_{figure}_na" for gate in ("gp", "gn")
@@ -513,11 +511,10 @@ def main():
               step_names, step_rows)
     write_csv(args.return_out,
               [f"written by runs/light_load.py (make loads) from {ran(['gate_steps'], probes_ran)}",
-               f"GP and GN through the 20 mV steps into {STEPS_LOAD_PF} pF, times from the DAC edge: off_us "
-               f"(measure.steps.gate_off_us) until GP is back above VDD - {GATE_OFF:g} V or GN below "
-               f"{GATE_OFF:g} V for the rest of the plateau, 0 where it never left; return_us "
-               f"(measure.steps.gate_rest_us) until the gate stays within {GATE_BAND * 1e3:g} mV of its "
-               f"rest level rest_v, the mean of the last {FINAL_WINDOW * 1e6:g} us of the plateau; at_2us_mv "
+               f"GP and GN through the 20 mV steps into {STEPS_LOAD_PF} pF: return_us "
+               f"(measure.steps.gate_rest_us) from the DAC edge until the gate stays within "
+               f"{GATE_BAND * 1e3:g} mV of its rest level rest_v, the mean of the last "
+               f"{FINAL_WINDOW * 1e6:g} us of the plateau; at_2us_mv "
                "the gate minus its rest level 2 us after the edge; overshoot_pct of the output as in "
                "overshoot_steps.csv, from the same run",
                iref_note],

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.steps import (deviation_mv, drift_mv, each_step, gate_off_us, gate_rest_us, overshoot,
-                           peak_mv, small_steps, steps)
+from measure.steps import (deviation_mv, drift_mv, each_step, gate_rest_us, overshoot, peak_mv,
+                           small_steps, steps)
 from measure.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -276,44 +276,6 @@ def test_deviation_is_signed_and_taken_at_its_instant(staircase):
 
 # GATE RETURN
 
-def gate_dip(time, edge_time, rest, corners):
-    # piecewise linear from rest through (seconds after the edge, volts) corners back to rest
-    times = [0.0, edge_time] + [edge_time + at for at, _ in corners] + [time[-1]]
-    levels = [rest, rest] + [level for _, level in corners] + [rest]
-    return np.interp(time, times, levels)
-
-
-@pytest.mark.parametrize("gate, rest_high, threshold, corners, expected", [
-    ("gp", True, 3.1, [(0.1e-6, 2.85), (0.5e-6, 3.25), (1e-6, 3.35)], 0.35),
-    ("gn", False, 0.5, [(0.1e-6, 0.8), (0.5e-6, 0.4), (1e-6, 0.3)], 0.4),
-    ("gp_twice", True, 3.1, [(0.1e-6, 2.85), (0.5e-6, 3.25), (3e-6, 3.35), (3.1e-6, 3.0),
-                             (3.3e-6, 3.2), (4e-6, 3.35)], 3.2),
-])
-def test_gate_off_time_is_the_last_return_past_the_threshold(staircase, gate, rest_high, threshold,
-                                                             corners, expected):
-    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
-    rest = 3.35 if rest_high else 0.3
-    values = gate_dip(time, edge_times[0], rest, corners)
-
-    assert gate_off_us(time, values, only_edge(time, src), threshold, rest_high) == \
-        pytest.approx(expected, rel=1e-6)
-
-
-def test_gate_that_never_leaves_its_rest_side_returns_at_once(staircase):
-    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
-    values = gate_dip(time, edge_times[0], 3.35, [(0.1e-6, 3.2), (0.5e-6, 3.35)])
-
-    assert gate_off_us(time, values, only_edge(time, src), 3.1, True) == 0.0
-
-
-def test_gate_on_the_wrong_side_at_the_end_is_refused(staircase):
-    time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
-    values = gate_dip(time, edge_times[0], 3.35, [(0.1e-6, 2.85), (0.5e-6, 3.25)])
-
-    with pytest.raises(WaveformError, match="not back below 0.5 V"):
-        gate_off_us(time, values, only_edge(time, src), 0.5, False)
-
-
 @pytest.mark.parametrize("sign", [1, -1], ids=["from_above", "from_below"])
 def test_gate_rest_time_is_tau_ln_offset_over_band(staircase, sign):
     time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
@@ -335,7 +297,7 @@ def test_plateau_shorter_than_the_peak_window_is_refused(staircase):
         drift_mv(time, src, only_edge(time, src))
 
 
-@pytest.mark.parametrize("figure, at", [("peak", 1e-6), ("drift", 5e-6), ("off", 5e-6), ("rest", 5e-6)])
+@pytest.mark.parametrize("figure, at", [("peak", 1e-6), ("drift", 5e-6), ("rest", 5e-6)])
 def test_non_finite_sample_after_the_edge_is_refused(staircase, figure, at):
     time, src, edge_times = staircase(UP[:2], plateau=PLATEAU)
     values = src.copy()
@@ -343,7 +305,6 @@ def test_non_finite_sample_after_the_edge_is_refused(staircase, figure, at):
     edge = only_edge(time, src)
     call = {"peak": lambda: peak_mv(time, values, edge),
             "drift": lambda: drift_mv(time, values, edge),
-            "off": lambda: gate_off_us(time, values, edge, 0.5, False),
             "rest": lambda: gate_rest_us(time, values, edge)}[figure]
 
     with pytest.raises(WaveformError, match="non-finite"):
