@@ -27,8 +27,13 @@ LEAKS = {
 PMOS = {"mpg", "m12a", "m12b", "m13", "m14", "m15", "m8a", "m8b", "m9"}
 MIRROR_NODES = {"fp1", "x"}
 MIRROR_INPUT = "m19_ids"
+
+# the open-loop copy: branch currents, and what leaves the mirror's input there
+OPEN = "open_"
+OPEN_MIRROR_LEAKS = [f"{OPEN}{column}" for column, node in LEAKS.items() if node in MIRROR_NODES]
 MARGIN_COLUMNS = ["open_m12a_ids", "open_m6a_ids", "open_m20a_ids", "open_m8a_ids",
-                  "open_m12b_ids", "open_m6b_ids", "open_m20b_ids", "open_m8b_ids"]
+                  "open_m12b_ids", "open_m6b_ids", "open_m20b_ids", "open_m8b_ids",
+                  "open_m19_ids"] + OPEN_MIRROR_LEAKS
 GROUPS = ["clamp", "mirror_clamp", "park", "cascodes", "other"]
 
 
@@ -66,7 +71,7 @@ def _value(values, name):
 
 def leaving(column, value) -> float:
     # PSP reports a PMOS's currents with the signs of an NMOS
-    device, _, quantity = column.rpartition("_")
+    device, _, quantity = column.removeprefix(OPEN).rpartition("_")
     sign = -1.0 if device in PMOS else 1.0
     if quantity == "ide":
         return sign * value
@@ -106,10 +111,15 @@ def leakage(values, name) -> dict:
 
 
 def rest_margin(values, name) -> float:
-    # top minus bottom branch at GP, bottom minus top at GN, in A, from the open-loop copy
+    # Top minus bottom branch at GP, bottom minus top at GN, in A, from the open-loop copy. The
+    # copy's mirror loses what its own clamp and junctions take from M19's input, and that share
+    # is put back into M20a and M20b so that leakage() alone accounts for it.
     gate = GATES[name]
+    mirror = _value(values, f"{OPEN}{MIRROR_INPUT}")
+    lost = sum(leaving(column, _value(values, column)) for column in OPEN_MIRROR_LEAKS)
+    output = _value(values, gate.bottom[0]) * (mirror + lost) / mirror
     top = _value(values, gate.top[0]) - _value(values, gate.top[1])
-    bottom = _value(values, gate.bottom[0]) - _value(values, gate.bottom[1])
+    bottom = output - _value(values, gate.bottom[1])
     return top - bottom if gate.rest_high else bottom - top
 
 

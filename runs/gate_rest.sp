@@ -33,7 +33,8 @@ cload vout 0 {cload}
 
 * OPEN-LOOP COPY
 * Both inputs sit on the DAC level and both gates are held at VDD/2, so every branch device is
-* saturated and each comparator's top minus bottom current is its rest margin at zero input.
+* saturated and each comparator's top minus bottom current is its rest margin at zero input. The
+* mirror's own clamp and junctions are read as well, to take their share out of M20a and M20b.
 xopen_bias iref_open open_vbp open_vcn open_vcp vdd 0 wc_bias
 xopen_pair dac dac iref_open open_vbp open_vcp open_fn1 open_fn2a open_fn2b open_fp1 open_fp2a open_fp2b
 + vdd 0 vdd 0 wc_inpair
@@ -86,6 +87,13 @@ save @n.xopen_sum.xm12b.nsg13_hv_pmos[ids]
 save @n.xopen_pair.xm6b.nsg13_hv_nmos[ids]
 save @n.xopen_sum.xm20b.nsg13_hv_nmos[ids]
 save @n.xopen_pair.xm8b.nsg13_hv_pmos[ids]
+save @n.xopen_sum.xm19.nsg13_hv_nmos[ids]
+save @n.xopen_sum.xc1.nsg13_hv_nmos[ide]
+save @n.xopen_pair.xm9.nsg13_hv_pmos[ijd]
+save @n.xopen_sum.xm19.nsg13_hv_nmos[ijd]
+save @n.xopen_sum.xm16.nsg13_hv_nmos[ijd]
+save @n.xopen_sum.xm16.nsg13_hv_nmos[ijs]
+save @n.xopen_sum.xm13.nsg13_hv_pmos[ijd]
 
 * the run stops before the full-swing steps, whose rests are not read
 tran 5n 234u 0 20n
@@ -129,6 +137,13 @@ let open_m12b_ids = @n.xopen_sum.xm12b.nsg13_hv_pmos[ids]
 let open_m6b_ids = @n.xopen_pair.xm6b.nsg13_hv_nmos[ids]
 let open_m20b_ids = @n.xopen_sum.xm20b.nsg13_hv_nmos[ids]
 let open_m8b_ids = @n.xopen_pair.xm8b.nsg13_hv_pmos[ids]
+let open_m19_ids = @n.xopen_sum.xm19.nsg13_hv_nmos[ids]
+let open_c1_ide = @n.xopen_sum.xc1.nsg13_hv_nmos[ide]
+let open_m9_ijd = @n.xopen_pair.xm9.nsg13_hv_pmos[ijd]
+let open_m19_ijd = @n.xopen_sum.xm19.nsg13_hv_nmos[ijd]
+let open_m16_ijd = @n.xopen_sum.xm16.nsg13_hv_nmos[ijd]
+let open_m16_ijs = @n.xopen_sum.xm16.nsg13_hv_nmos[ijs]
+let open_m13_ijd = @n.xopen_sum.xm13.nsg13_hv_pmos[ijd]
 
 * REFERENCE CHECK
 meas tran reference_a avg m1_ids from=20u to=25u
@@ -137,6 +152,6 @@ print reference_ua
 
 set wr_singlescale
 set wr_vecnames
-wrdata gate_rest.txt v(dac) v(vout) v(xdut.gp) v(xdut.gn) mpg_ide mng_ide c1_ide c2_ide c3_ide m14_ijd m14_ijs m15_ijd m15_ijs m17_ijd m17_ijs m18_ijd m18_ijs m12a_ijd m12b_ijd m6a_ijd m6b_ijd m8a_ijd m8b_ijd m20a_ijd m20a_ids m20b_ijd m20b_ids m9_ijd m19_ijd m19_ids m16_ijd m16_ijs m13_ijd open_m12a_ids open_m6a_ids open_m20a_ids open_m8a_ids open_m12b_ids open_m6b_ids open_m20b_ids open_m8b_ids
+wrdata gate_rest.txt v(dac) v(vout) v(xdut.gp) v(xdut.gn) mpg_ide mng_ide c1_ide c2_ide c3_ide m14_ijd m14_ijs m15_ijd m15_ijs m17_ijd m17_ijs m18_ijd m18_ijs m12a_ijd m12b_ijd m6a_ijd m6b_ijd m8a_ijd m8b_ijd m20a_ijd m20a_ids m20b_ijd m20b_ids m9_ijd m19_ijd m19_ids m16_ijd m16_ijs m13_ijd open_m12a_ids open_m6a_ids open_m20a_ids open_m8a_ids open_m12b_ids open_m6b_ids open_m20b_ids open_m8b_ids open_m19_ids open_c1_ide open_m9_ijd open_m19_ijd open_m16_ijd open_m16_ijs open_m13_ijd
 .endc
 .end

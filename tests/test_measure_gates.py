@@ -13,7 +13,7 @@ QUIET = dict.fromkeys(COLUMNS, 0.0) | {"m19_ids": 1.6e-6, "m20a_ids": 0.8e-6, "m
 # the hand figures at mid-scale: 65 nA at GP; GN's P half is made smaller to give 40 nA
 OPEN = {"open_m12a_ids": 0.5e-6, "open_m6a_ids": 0.161e-6, "open_m20a_ids": 0.8125e-6,
         "open_m8a_ids": 0.5385e-6, "open_m12b_ids": 0.5e-6, "open_m6b_ids": 0.214e-6,
-        "open_m20b_ids": 0.8125e-6, "open_m8b_ids": 0.4865e-6}
+        "open_m20b_ids": 0.8125e-6, "open_m8b_ids": 0.4865e-6, "open_m19_ids": 1.625e-6}
 
 
 def values(**changes):
@@ -78,6 +78,14 @@ def test_rest_margin_is_top_minus_bottom_at_gp_and_bottom_minus_top_at_gn():
     assert rest_margin(values(**OPEN), "gn") == pytest.approx(40e-9, rel=1e-6)
 
 
+@pytest.mark.parametrize("leak", [{"open_c1_ide": 16.25e-9}, {"open_m16_ijd": -16.25e-9}],
+                         ids=["clamp_on_fp1", "junction_on_x"])
+def test_the_open_copys_mirror_leak_is_put_back_into_its_outputs(leak):
+    # 1 % of M19's input leaves the copy's mirror, and M20a and M20b each lose 8.125 nA by it
+    assert rest_margin(values(**(OPEN | leak)), "gp") == pytest.approx(56.875e-9, rel=1e-6)
+    assert rest_margin(values(**(OPEN | leak)), "gn") == pytest.approx(48.125e-9, rel=1e-6)
+
+
 def test_a_bottom_branch_above_the_top_gives_a_negative_margin_at_gp():
     found = rest_margin(values(**(OPEN | {"open_m20a_ids": 0.9e-6})), "gp")
 
@@ -85,6 +93,7 @@ def test_a_bottom_branch_above_the_top_gives_a_negative_margin_at_gp():
 
 
 @pytest.mark.parametrize("figure, broken", [(rest_margin, {"open_m6a_ids": np.nan}),
+                                             (rest_margin, {"open_c1_ide": np.nan}),
                                              (leakage, {"m19_ids": np.inf})])
 def test_non_finite_value_is_refused(figure, broken):
     with pytest.raises(WaveformError, match="not finite"):
