@@ -140,8 +140,11 @@ window's spread is 0.244, 0.161 and 0.264 at 0.1 V, VDD/2 and VDD - 0.1 V, so th
 open at the rails by 3.8 to 4.1 sigma (notes/window-spread.md). The nominal window is 9.7, 10.1
 and 10.4 mV at tt and 8.7, 8.9 and 9.2 mV at slow_cold.
 
-The minimum stable load, the overshoot of each 30 pF step and the crossings of the operating
-range are recorded outside CI in runs/ (see below), on the extracted layout at commit feb05c2.
+The minimum stable load, each 30 pF step with its peak and drift and the gate nodes behind it
+(`make loads` at commit f13c7aa), and the crossings of the operating range (commit feb05c2) are
+recorded outside CI in runs/ (see below), on the extracted layout but for the currents on the
+gate nodes, which are read on the schematic. The per-step figures and what they show are in
+notes/light-load-overshoot.md.
 At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wcs passives, and
 slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
 
