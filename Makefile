@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads switch crossings times clean
+.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads study switch crossings times clean
 
 all: tables layout logic model
 
@@ -89,6 +89,11 @@ sweeps:
 # recorded outside CI: minimum stable load, each 30 pF step at IREF 1 and 2 uA, and GP and GN behind them
 loads:
 	$(PYTHON) runs/light_load.py
+
+# recorded outside CI: the redesign attempts on the schematic, bare and with the drawing's wiring
+study: layout
+	signoff extract signoff/wisp_column_drawn.toml
+	$(PYTHON) runs/redesign_study.py
 
 # recorded outside CI: 20 mV steps through the pair's switch into 30 pF and 600 pF
 switch:
