@@ -93,6 +93,7 @@ loads:
 # recorded outside CI: the redesign attempts on the schematic, bare and with the drawing's wiring
 study: layout
 	signoff extract signoff/wisp_column_drawn.toml
+	$(PYTHON) sizing/mirror.py
 	$(PYTHON) runs/redesign_study.py
 
 # recorded outside CI: 20 mV steps through the pair's switch into 30 pF and 600 pF
