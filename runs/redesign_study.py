@@ -35,6 +35,8 @@ WIRED_RUNS = [
     ("steps", ["--at", "cload=30p"], CORNERS),
     ("track", [], CORNERS),
 ]
+GATE_RUNS = [("steps", ["--at", "cload=30p"], CORNERS)]
+GATE_LOAD = "12f"  # on each of GP and GN, about half of their wiring in today's drawing
 
 # nets of the drawn buffer whose extracted wiring is put on the copy, and where
 TOP_NETS = {name.lower(): name for name in (
@@ -59,8 +61,8 @@ def variants():
     return found
 
 
-def prepare(name, patch, wired):
-    tree = WORK / (name + ("_wired" if wired else ""))
+def prepare(name, patch, view):
+    tree = WORK / f"{name}_{view}"
     shutil.rmtree(tree, ignore_errors=True)
     for folder in COPIED:
         shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
@@ -69,9 +71,20 @@ def prepare(name, patch, wired):
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise SystemExit(f"redesign_study: {patch.name} does not apply: {result.stdout}{result.stderr}")
-    if wired:
+    if view == "wired":
         add_wiring(tree / "netlist")
+    if view == "gates":
+        add_gate_load(tree / "netlist")
     return tree
+
+
+def add_gate_load(netlist):
+    path = netlist / "wisp_column.sp"
+    text = path.read_text()
+    if ".ends wisp_column" not in text:
+        raise SystemExit(f"redesign_study: no '.ends wisp_column' in {path}")
+    path.write_text(text.replace(".ends wisp_column", f"cgate_p GP VSS {GATE_LOAD}\ncgate_n GN VSS {GATE_LOAD}\n"
+                                 ".ends wisp_column"))
 
 
 def add_wiring(netlist):
@@ -114,6 +127,9 @@ def device_area(netlist):
         for match in DEVICE.finditer((netlist / f"{cell}.sp").read_text()):
             total += float(match.group(2)) * float(match.group(3))
     return total
+
+
+VIEWS = {"bare": "schematic", "wired": "schematic, drawn wiring", "gates": f"schematic, {GATE_LOAD} on GP and GN"}
 
 
 # RUNS
@@ -167,20 +183,20 @@ def main():
     jobs, trees, areas, titles = [], {}, {}, {}
     for name, title, patch in variants():
         titles[name] = title
-        for wired, runs in ((False, SCHEMATIC_RUNS), (True, WIRED_RUNS)):
-            tree = prepare(name, patch, wired)
-            trees[(name, wired)] = tree
+        for view, runs in (("bare", SCHEMATIC_RUNS), ("wired", WIRED_RUNS), ("gates", GATE_RUNS)):
+            tree = prepare(name, patch, view)
+            trees[(name, view)] = tree
             areas[name] = device_area(tree / "netlist")
-            jobs += [((name, wired), tree, bench, options, corner)
+            jobs += [((name, view), tree, bench, options, corner)
                      for bench, options, corners in runs for corner in corners]
 
     rows, step_rows, failures = [], [], []
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = [(key, pool.submit(simulate, tree, bench, options, corner))
                    for key, tree, bench, options, corner in jobs]
-        for (name, wired), future in futures:
+        for (name, kind), future in futures:
             bench, corner, out, output = future.result()
-            view = "schematic, drawn wiring" if wired else "schematic"
+            view = VIEWS[kind]
             found, spreads = figures(bench, corner, output)
             wanted = {"steps": ["overshoot_pct", "ring_mv"], "track": ["err_mv"], "line": ["err_mv"],
                       "settle": ["t_us"], "iq": ["max_ua"], "comparator": []}[bench]
@@ -210,7 +226,8 @@ def main():
                      "corner": "", "value": round(area, 1)})
 
     head = ["written by runs/redesign_study.py (make study) from signoff sim runs on the schematic "
-            "of each variant, and of each variant with the drawn buffer's extracted wiring on its named nets",
+            "of each variant, of each variant with the drawn buffer's extracted wiring on its named nets, "
+            f"and of each variant with {GATE_LOAD} to VSS on each of GP and GN",
             "device_area_um2 is the sum of W times L of the buffer's transistors and resistors, not a drawn area"]
     head += [f"{name}: {title}" for name, title in titles.items() if title]
     with open(args.out, "w", newline="") as handle:
