@@ -169,10 +169,11 @@ At 2 uA 7 of the 24 steps meet all three budgets.
 
 ## Still open
 
-A tail-current switch that hands the idle pair's tail to the live pair near each rail would
-double g there, but the fold sources must then carry the larger tail, which costs quiescent
-current. The runs are recorded in runs/rc_damping.csv.
-
 The per-step record is the baseline of the light-load redesign. Its peaks follow the mirror's
 delay at tt and slow_cold and the single live pair at the rails. Its drift follows GP and GN at
 fast_hot and slow_hot, and at fast_hot the fold clamps' leakage is comparable to the rest margin.
+
+The redesign made three more recorded attempts (notes/light-load-redesign.md). The best, a
+degenerated mirror with a boost pair near VDD, meets the row on the bare schematic but
+overshoots 32.5 % at slow_cold and 21.2 % at fast_hot with this drawing's wiring, so the drawn
+buffer and these figures stand and the row stays pending.
