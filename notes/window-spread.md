@@ -49,3 +49,23 @@ output rests at the window's edge and line.err at slow_hot is already 5.0 to 5.3
 for the light-load overshoot. Doubling the fold current
 instead, to damp the layout's fold nodes, closed the window in 9 of 30 offset samples
 (notes/fold-coupling-limit-cycle.md).
+
+## In the light-load redesign
+
+The redesign's study (runs/redesign_study.csv, `make study` at commit 1b247fd) ran the window
+under mismatch for each attempt at every corner, 30 samples, on the schematic. Sigma over mean at
+slow_cold, low / mid / top:
+
+| variant | spread | what moved it |
+|---|---|---|
+| today | 0.261 / 0.163 / 0.244 | |
+| attempt 1 | 0.230 / 0.178 / 0.289 | mirror degenerated at 0.2 V, 1.30 % matched |
+| attempt 2 | 0.365 / 0.212 / 0.233 | mirror at L = 6 um, 2.6 % matched; the boost doubles the gm at the top |
+| attempt 3 | 0.246 / 0.167 / 0.194 | mirror degenerated at 0.11 V with 80 um2 resistors; a boost pair at the top |
+
+The boost near VDD is what brings the top under 0.2: it doubles the live N pair's gm there while
+the mirror's and fold sources' current errors stay, so their share of the window falls. Nothing
+in the study does that at 0.1 V, where the P pair drives alone and the mirror carries its largest
+current (2 uA), and the mirror's speed, which the 30 pF overshoot needs, costs its matching
+(runs/mirror_units.csv). None of the attempts was drawn (notes/light-load-redesign.md), so the
+rows at the rails stay open with the drawn buffer's figures above.
