@@ -210,11 +210,68 @@ its benches.
      - VOUT is held at INN's level, and the deck turns the fallback off and stops where no
        operating point is found (notes/comparator-operating-point.md).
      - window_spread rows at every corner
+   * - L1
+     - A 2 uA live N tail needs about 4.6 uA of fold current, and fold sources sized for it flow
+       at every level: 8.6 uA at 0.1 V.
+     - blocks
+     - The redesign's attempts 2 and 3 re-spend the P tail that M10s takes near VDD: 3/8 of it
+       on the N side and 3/32 on a PMOS mirror that adds a fold step in the fold ratio, only
+       there. iq is 6.66 and 6.67 uA at tt on the schematic. Neither attempt was drawn
+       (notes/light-load-redesign.md). The drawn buffer's branches over the staircase are
+       recorded.
+     - runs/redesign_study.csv (make study); runs/branch_current.csv
+   * - L2
+     - Fold sources made larger for a boosted tail raise the window spread at every level.
+     - blocks
+     - The fold step acts only near VDD. Attempt 3 holds the spread at 0.167 at mid-scale and
+       0.194 at the top at slow_cold on the schematic; 0.1 V stays at 0.246.
+     - window_spread rows; runs/redesign_study.csv
+   * - L3
+     - A bigger tail in the same N devices leaves weak inversion and widens the top window, and
+       tracking at slow_hot would reach 6.3 to 6.9 mV.
+     - costs a row
+     - Attempt 2 boosted the N tail itself and reached 5.91 mV. Attempt 3 puts the boost into a
+       separate pair with half the fingers and its own tail, so the main pair keeps its gm/ID,
+       and reaches 5.03 mV. The drawn buffer's hand-over bands are recorded in 10 mV stairs.
+     - tracking at every corner; runs/redesign_study.csv; runs/bands.csv (make bands)
+   * - L4
+     - The tail switch alone cannot reach the overshoot budget, and the figure mixes a peak with
+       a creep.
+     - costs a row
+     - Every 30 pF step is recorded with its peak within 2 us and its drift from 2 us to 26 us,
+       at IREF 1 and 2 uA, with GP's and GN's returns and the currents on each gate at rest.
+       Three recorded attempts of the redesign meet the row on the bare schematic but not with
+       the drawing's wiring (32.5 % at slow_cold and 21.2 % at fast_hot at best), so the row
+       stays pending with the drawn buffer's figures.
+     - runs/overshoot_steps.csv, runs/gate_return.csv, runs/gate_leakage.csv (make loads);
+       runs/redesign_steps.csv; overshoot row (pending)
    * - L5
      - On power-up two cross mirrors could form a loop of gain near one while VDD is below
        about 2 V, and no bench held the supply there.
      - blocks
-     - A slow power-up holds VDD at 1.8 V for 0.5 ms. The supply less the column's charge peaks
-       at 5.8 to 6.0 uA, within 2 nA of its settled value, and the hold draws 5.6 to 6.3 uA.
+     - No N-side switch was built, and the boost of attempts 2 and 3 is taken from the P tail,
+       which opens with EN low. A slow power-up holds VDD at 1.8 V for 0.5 ms. The supply less
+       the column's charge peaks at 5.8 to 6.0 uA, within 2 nA of its settled value, and the
+       hold draws 5.6 to 6.3 uA.
      - powerup_hold_peak, powerup_hold_supply, powerup_hold_level and powerup_hold_iq at every
        corner
+   * - L6
+     - The degenerated mirror was checked against the kit's data: at 0.2 to 0.4 V across rhigh
+       the ratio spread is 1.1 to 2.3 %, and a lifted fold node raises GN's rest.
+     - costs area and margin
+     - The mirror alone at slow_cold: degeneration puts R in series with the diode's 1/gm, so
+       the plan's unit (0.35 V across rhigh) is 1.30 % matched at 4.9 MHz against today's
+       1.66 % at 13.3 MHz, and at today's matching a degenerated mirror is at most 1.7 times
+       faster. In the buffer (attempt 1) GN's rest rises by the drop across the resistor, and
+       the output creeps up to 4.7 mV at tt. Attempt 3 degenerates at 0.11 V only.
+     - runs/mirror_units.csv (sizing/mirror.py); runs/redesign_steps.csv
+   * - L7
+     - At fast_hot GP returns on a rest margin of about 65 nA while the fold clamps leak up to
+       39 nA.
+     - costs a row
+     - Measured on the drawn buffer at fast_hot: xc2 takes 37.4 nA of GP's 63.3 nA margin at
+       mid-scale and 36.7 nA against 26.8 nA at VDD - 0.1 V. Attempt 2 weakened the clamps to
+       0.3 um by 4 um; attempt 3 keeps them. Attempt 3 still creeps 1.2 to 2.9 mV at fast_hot
+       with the drawing's wiring, the output devices' leakage at rest, which no attempt
+       removed.
+     - runs/gate_leakage.csv; runs/redesign_steps.csv
