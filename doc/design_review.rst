@@ -183,8 +183,9 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
 Review of the drawn buffer
 --------------------------
 
-The drawn buffer was reviewed with its model and the pair. The rows below are the findings on
-its benches.
+The drawn buffer was reviewed with its model and the pair, and the plan for its light-load
+redesign was reviewed before any work on it. The rows below are the findings on the buffer's
+benches and on that plan.
 
 .. list-table::
    :header-rows: 1

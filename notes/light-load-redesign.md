@@ -63,8 +63,8 @@ unit, so at today's matching a degenerated mirror is at most about 1.7 times fas
 
 Degeneration also lifts GN's rest level by the drop across the resistor. GN rests where M20b,
 nearly saturated, carries the P half's current and the top branch's current, so its floor is
-I·R plus most of M20b's knee. At 0.3 to 0.4 V the output NMOS leaks at every corner and the
-output creeps inside the window, up to 4.7 mV in 24 us at tt.
+I·R plus most of M20b's knee. The output NMOS then leaks at rest even at tt, and the output
+creeps inside the window, up to 4.7 mV from 2 us to 26 us after the step up at 0.1 V.
 
 ## Attempt 2: a short mirror and a boost near VDD
 
