@@ -144,7 +144,10 @@ The minimum stable load, each 30 pF step with its peak and drift and the gate no
 (`make loads` at commit f13c7aa), and the crossings of the operating range (commit feb05c2) are
 recorded outside CI in runs/ (see below), on the extracted layout but for the currents on the
 gate nodes, which are read on the schematic. The per-step figures and what they show are in
-notes/light-load-overshoot.md.
+notes/light-load-overshoot.md. The light-load redesign's three recorded attempts, which meet the
+30 pF row on the bare schematic but not with the drawing's wiring, are compared in
+runs/redesign_study.csv (`make study` at commit 1b247fd) and discussed in
+notes/light-load-redesign.md. The drawn buffer is unchanged by them.
 At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wcs passives, and
 slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
 
@@ -237,6 +240,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make test` | the rule script, the model, pytest, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sweeps` | RC and IREF sweep and output device sweep, on the schematic, into runs/ |
 | `make loads` | steps at 1 to 30 pF at every corner, each 30 pF step with IREF at 1 and 2 uA, and GP and GN through those steps, into runs/ |
+| `make study` | the light-load redesign's attempts (runs/study/*.patch) beside today's buffer on the schematic, bare, with the drawing's wiring and with 12 fF on each gate node, and the mirror units alone, into runs/ |
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
@@ -251,6 +255,9 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | runs/overshoot_steps.csv | `make loads` | overshoot, peak within 2 us and drift from 2 us on of each 20 mV step into 30 pF, per level, direction, corner and IREF, extracted layout |
 | runs/gate_return.csv | `make loads` | GP's and GN's rest level and return times after each of those steps (runs/gate_steps.sp), extracted layout |
 | runs/gate_leakage.csv | `make loads` | rest margin and leakage at GP and GN after each of those steps (runs/gate_rest.sp), schematic |
+| runs/redesign_study.csv | `make study` | overshoot, tracking, line, settling, iq, window spread and device area of today's buffer and the three attempts of the light-load redesign, schematic |
+| runs/redesign_steps.csv | `make study` | each 20 mV step into 30 pF of the same runs, with its peak and drift |
+| runs/mirror_units.csv | `make study` (sizing/mirror.py) | ratio spread and bandwidth of the bottom mirror alone for units with and without rhigh degeneration, slow_cold |
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
