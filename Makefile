@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads switch crossings times clean
+.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads switch crossings bands branch_current times clean
 
 all: tables layout logic model
 
@@ -10,9 +10,11 @@ tables:
 	$(PYTHON) -m sizing.sweep
 	$(PYTHON) -m sizing.delay
 
-# the staircase decks iq.sp and track.sp, committed with their generator
+# the staircase decks iq.sp and track.sp, and the staircases of the recorded runs in runs/,
+# committed with their generators
 decks:
 	$(PYTHON) benches/staircase.py
+	$(PYTHON) runs/staircases.py
 
 # the drawn buffer, never committed
 layout:
@@ -97,6 +99,14 @@ switch:
 # recorded outside CI: the shortest benches at the crossings of the operating range
 crossings:
 	$(PYTHON) runs/crossings.py
+
+# recorded outside CI: tracking through both hand-over bands in 10 mV stairs at every corner
+bands:
+	$(PYTHON) runs/bands.py
+
+# recorded outside CI: supply current by branch over the iq staircase at tt, on the schematic
+branch_current:
+	$(PYTHON) runs/branch_current.py
 
 # wall time of every bench run in the last whole signoff run
 times:

@@ -148,6 +148,29 @@ notes/light-load-overshoot.md.
 At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wcs passives, and
 slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
 
+Both hand-over bands, where limit cycles were met before, are tracked in 10 mV stairs of 6 us
+into 30 pF at every corner on the extracted layout (`make bands`, digest 9be210d6487a). The N
+band runs from 0.40 V to 1.00 V and the P band from VDD - 1.40 V to VDD - 0.60 V, up and back
+down. No stair holds more than 0.45 mV peak-to-peak over its last microsecond (fast_hot, 2.20 V),
+so neither band cycles. The worst settled error is 3.32 mV (slow_hot, 0.99 V on the way down).
+
+| corner | worst error, mV | at | worst peak-to-peak, mV | at |
+|---|---|---|---|---|
+| tt | +2.24 | 0.40 V up | 0.025 | 0.40 V up |
+| slow_cold | +2.56 | 0.40 V up | below 0.001 | |
+| slow_hot | +3.32 | 0.99 V down | 0.073 | 0.40 V up |
+| fast_hot | -2.63 | 2.64 V down | 0.45 | 2.20 V up |
+
+The supply current over the iq staircase at tt, split by branch on the schematic
+(`make branch_current`, digest 1c780fca8ffd), is 5.65 to 5.91 uA. M10 is the largest branch at
+1.72 to 1.93 uA, except below 0.5 V on the way up and at 0 V, where the mirror input M19 carries
+up to 1.98 uA. M10s takes a quarter of the P tail at 2.4 V, two thirds at 2.5 V and all of it
+from 2.8 V up. M12a, the fold source on GP's side, carries 0.47 to 0.49 uA after each step up and
+0.38 to 0.46 uA after each step down, which is nearly all of the 0.05 to 0.12 uA between the two
+directions. The branches drawn from VDD add up to the supply current within 1.3 nA. Those sunk
+into VSS leave up to 10.3 nA, the current still flowing into the column at the end of a stair
+and about 3 nA of drain leakage, which the channel currents leave out.
+
 ## Model
 
 model/wc_model.va is a behavioural model of the buffer for OpenVAF with the pins VDD, VSS,
@@ -225,7 +248,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | command | what it does |
 |---|---|
 | `make tables` | gm/ID, ID/W, fT, gds and output-gate delay tables into build/tables |
-| `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp |
+| `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp, and runs/bands_n.sp, runs/bands_p.sp and runs/branch_current.sp |
 | `make layout` | draws the buffer into build/gds/wisp_column.gds |
 | `make logic` | synthesises pol_seq into build/logic, as Verilog and as an ngspice subcircuit |
 | `make seq_bench`, `make seq_reset` | the sequencer's testbench and reset test in Icarus, RTL and gate level |
@@ -239,6 +262,8 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make loads` | steps at 1 to 30 pF at every corner, each 30 pF step with IREF at 1 and 2 uA, and GP and GN through those steps, into runs/ |
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
+| `make bands` | tracking through both hand-over bands in 10 mV stairs into 30 pF at every corner, extracted layout, into runs/bands.csv (about 7 minutes) |
+| `make branch_current` | supply current by branch on every stair of the iq staircase at tt, schematic, into runs/branch_current.csv (about 10 s) |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -252,6 +277,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | runs/gate_return.csv | `make loads` | GP's and GN's rest level and return times after each of those steps (runs/gate_steps.sp), extracted layout |
 | runs/gate_leakage.csv | `make loads` | rest margin and leakage at GP and GN after each of those steps (runs/gate_rest.sp), schematic |
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
+| runs/bands.csv | `make bands` | settled error and peak-to-peak over the last 1 us of every 10 mV stair from 0.40 V to 1.00 V and from VDD - 1.40 V to VDD - 0.60 V, up and down, at every corner, extracted layout |
+| runs/branch_current.csv | `make branch_current` | current of each bias, tail, fold, mirror, clamp and output branch on every settled stair of the iq staircase at tt, with the supply current and what the VDD-side and VSS-side sums leave of it, schematic |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
 | runs/datasheet.csv | `make plots` | the values behind the datasheet's curves: settled tracking error and supply current per stair, worst overshoot and ringing per load and corner |
