@@ -171,8 +171,9 @@ up to 1.98 uA. M10s takes a quarter of the P tail at 2.4 V, two thirds at 2.5 V 
 from 2.8 V up. M12a, the fold source on GP's side, carries 0.47 to 0.49 uA after each step up and
 0.38 to 0.46 uA after each step down, which is nearly all of the 0.05 to 0.12 uA between the two
 directions. The branches drawn from VDD add up to the supply current within 1.3 nA. Those sunk
-into VSS leave up to 10.3 nA, the current still flowing into the column at the end of a stair
-and about 3 nA of drain leakage, which the channel currents leave out.
+into VSS leave up to 10.3 nA. We read that as the current still flowing into the column at the
+end of a stair and about 3 nA of drain leakage, which the channel currents leave out, but that
+split was not measured.
 
 ## Model
 
