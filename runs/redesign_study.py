@@ -9,9 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "runs"))
 
-from measure.steps import each_step  # noqa: E402
-from measure.waveform import EDGE_THRESHOLD, WaveformError, load  # noqa: E402
+from light_load import output_steps  # noqa: E402
+from measure.waveform import WaveformError  # noqa: E402
 
 WORK = ROOT / "build" / "study"
 PATCHES = ROOT / "runs" / "study"
@@ -153,27 +154,6 @@ def figures(bench, corner, output):
     return found, spreads
 
 
-def labelled_steps(out, vdd):
-    records = list(out.glob("spec/steps/*/steps.txt"))
-    if len(records) != 1:
-        raise WaveformError(f"expected one steps.txt under {out}, found {len(records)}")
-    data = load(records[0], ["v(dac)", "v(vout)"])
-    levels = {"0.1": 0.1, "vdd/2": vdd / 2, "vdd-0.1": vdd - 0.1}
-    rows = []
-    for step in each_step(data["time"], data["v(dac)"], data["v(vout)"]):
-        edge = step["edge"]
-        near = [label for label, level in levels.items()
-                if min(abs(edge.before - level), abs(edge.after - level)) < EDGE_THRESHOLD]
-        if len(near) != 1:
-            raise WaveformError(f"step from {edge.before:g} V to {edge.after:g} V is at none or several levels")
-        rows.append({"level": near[0], "direction": "up" if edge.rising else "down",
-                     "overshoot_pct": round(step["overshoot_pct"], 2), "peak_mv": round(step["peak_mv"], 3),
-                     "drift_mv": round(step["drift_mv"], 3)})
-    if len(rows) != 6:
-        raise WaveformError(f"expected six 20 mV steps, found {len(rows)}")
-    return rows
-
-
 def main():
     parser = argparse.ArgumentParser(description="Redesign attempts side by side on the schematic")
     parser.add_argument("--out", default=str(ROOT / "runs" / "redesign_study.csv"))
@@ -214,7 +194,7 @@ def main():
                              "corner": corner, "value": value})
             if bench == "steps":
                 try:
-                    for step in labelled_steps(out, VDD[corner]):
+                    for step in output_steps(out, VDD[corner]):
                         step_rows.append({"variant": name, "view": view, "corner": corner, **step})
                 except WaveformError as error:
                     failures.append(f"{name} ({view}) steps {corner}: {error}")
