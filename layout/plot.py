@@ -14,12 +14,12 @@ LAYERS = [("NWell", 31, 0, 0xd0d0ff), ("ThickGateOx", 44, 0, 0xeeeeee),
 
 # BLOCK NAMES
 # placed by hand from the layout script's floorplan, in um
-BLOCKS = [("fold sources M11, M12a, M12b", 30.0, 18.0),
-          ("M23 M21 park", 0.5, 10.6), ("M4p, M3", 18.0, 12.5), ("tail M10", 41.0, 12.5),
-          ("cascodes M13 to M15", 64.0, 12.6),
+BLOCKS = [("fold sources M11, M12a, M12b", 30.0, 17.5),
+          ("M23 M21 park", 0.5, 10.5), ("M4p, M3", 18.0, 12.0), ("tail M10", 41.0, 12.0),
+          ("cascodes M13 to M15", 64.0, 12.5),
           ("P pair M8a, M8b, M9", 30.0, 4.75), ("N pair M6a, M6b, M7", 30.0, 1.1),
-          ("mirror M1 to M4n, M19, M20", 0.5, -7.0), ("M24 M22 park", 19.0, -3.0),
-          ("M5", 35.0, -3.3), ("cascodes M16 to M18", 64.0, -1.2), ("RC", 52.0, -9.8)]
+          ("mirror M1 to M4n, M19, M20", 0.5, -6.0), ("M24 M22 park", 18.6, -2.0),
+          ("M5", 34.0, -2.3), ("cascodes M16 to M18", 64.0, -0.2), ("RC", 52.0, -8.0)]
 
 
 def main(argv=None):

@@ -283,7 +283,8 @@ def pairs(sheet, x, y):
     north.place(sheet, x, y)
     south.place(sheet, shift, north.top + 1.24)
     upper.place(sheet, shift, south.top + 1.02)
-    left, right = x - 0.84, north.x1 + 0.84  # tie columns
+    left, right = x - COLUMN, north.x1 + COLUMN  # substrate tie columns
+    inner = (x + 0.61, north.x1 - 0.61)  # well tie columns beside the P rows
     pins = {}
 
     # N PAIR
@@ -302,10 +303,11 @@ def pairs(sheet, x, y):
     pins["FN"] = {net: north.strips(net) for net in ("FN1", "FN2A", "FN2B")}
     pins["lift"] = lift
     low = bar(sheet, north, -1, {"VOUT1"}, 0.36)
-    # the strap only reaches over the left end, where the feedback lines land
+    # The bar is contacted once, where the feedback lines land. M22 and RC reach that point in
+    # Metal5, because a Metal1 strap on the bar couples VOUT1 to the tie row under it.
     gates = north.gate_centres("VOUT1")
-    reach = [centre for centre in gates if centre < x + 26]
-    strap_bar(sheet, reach, low)
+    strap_bar(sheet, gates[:1], low)
+    sheet.box(METAL1, gates[0] - 0.2, low - 0.15, gates[0] + 0.2, low + 0.15)
     inlet = bar(sheet, north, 1, {"VIN"}, 0.36)
     tie_dummies(sheet, north, -1, (left, right))
 
@@ -369,8 +371,8 @@ def pairs(sheet, x, y):
         pins["FP2B_south"].append((spots[-1], inside[south]))
     sheet.hline(METAL5, above, min(spots) - 0.145, max(spots) + 0.145)
     pins["FP2B"] = (sorted(spots), above)
-    tie_dummies(sheet, south, -1, (left, right))
-    tie_dummies(sheet, upper, 1, (left, right))
+    tie_dummies(sheet, south, -1, inner)
+    tie_dummies(sheet, upper, 1, inner)
 
     # GATE BARS
     # The shared VIN bar is reached at the first N gate of VIN, left of the first TP strip, and
@@ -387,6 +389,8 @@ def pairs(sheet, x, y):
     poly_contact(sheet, outer, middle, via=True)
     feedback = gates[0]
     sheet.stack(feedback, low)
+    sheet.vline(METAL3, feedback, PTAP_Y, low)
+    sheet.tower(feedback, PTAP_Y, 3, 5)
     sheet.via2(feedback, middle)
     sheet.vline(METAL3, feedback, low, middle)
     sheet.hline(METAL2, middle, outer, feedback)
@@ -413,10 +417,10 @@ def strap_bar(sheet, gates, centre):
     sheet.box(METAL1, min(gates) - 0.08, centre - 0.13, max(gates) + 0.08, centre + 0.13)
 
 
-def lay(sheet, rows, x, y, gap=0.8):
-    """Rows left to right, bottoms at y."""
-    for row in rows:
-        row.place(sheet, x, y)
+def lay(sheet, rows, x, y, gap=0.8, lowered=(), depth=0.0):
+    """Rows left to right, bottoms at y, or depth lower for the rows numbered in lowered."""
+    for index, row in enumerate(rows):
+        row.place(sheet, x, y - depth if index in lowered else y)
         x = row.x1 + gap
     return rows
 
@@ -440,10 +444,15 @@ def sources(sheet, centre, y, rail):
         strap(sheet, strip, y, rail + 0.3)
     centre = bar(sheet, row, -1, {"VBP"}, 0.18)
     strap_bar(sheet, row.gate_centres("VBP"), centre)
+    # the dummies are contacted below at their outer ends, clear of the VBP bar and of the VBP
+    # line that comes in under the left one, so the rail can sit close
     for x0, x1, net, name in row.gates:
         if name == "dummy":
-            far = gate_contact(sheet, x0, x1, row.top, 1)
-            sheet.box(METAL1, x0 - 0.27, row.top + 0.09, x1 + 0.27, far)
+            side = -1 if x0 < row.x0 + 1 else 1
+            end = x0 if side < 0 else x1
+            far = gate_contact(sheet, x0, x1, y, -1, centre=end - side * 0.3)
+            sheet.box(METAL1, min(end + side * 0.27, end - side * 0.4), far,
+                      max(end + side * 0.27, end - side * 0.4), y)
     pins["VBP"] = (row.gate_centres("VBP"), centre)
     return pins
 
@@ -457,11 +466,13 @@ N_CASCODES = {"3": ("M16", "X", "VCN", "FP1"), "4": ("M17", "GP", "VCN", "FP2A")
 CASCODE_TRACKS = {"X": 0.25, "GP": 0.75, "GN": 1.25}
 N_CASCODE_TRACKS = {"FP2B": 1.75, "FP2A": 2.25, "FP1": 2.75}
 CLAMP_VIAS = 1.5  # um above the clamp rows
+WIDE_DROP = 0.37  # um, the W = 6 um rows of the P band below the others
 
 
 def pband(sheet, x, y):
     """P devices under the fold sources. The VBP rows reach the sources' gate bar, the other
-    rows are contacted from below."""
+    rows are contacted from below and stand WIDE_DROP higher, so that their bars keep clear of
+    the ntap row."""
     drive, first, park, inverter, bias, switch, tail, clamp, diode, cascodes = lay(sheet, [
         Row("pmosHV", 2, 0.4, [("M23", "VOUT", "GP", "VDD")] * 4),
         Row("pmosHV", 1, 0.4, [("M21", "VOUT1", "GP", "VDD")]),
@@ -472,27 +483,28 @@ def pband(sheet, x, y):
         Row("pmosHV", 6, 4, [("M10", "TP", "VBP", "TPS")] * 4),
         Row("pmosHV", 5, 1, [("M10s", "VSS", "VCP", "TP")] * 2),
         Row("pmosHV", 1, 3, [("M4d", "VCP", "VCP", "VDD")]),
-        Row("pmosHV", 3, 0.5, fingers(CASCODES, P_CASCODES, "VDD"))], x, y)
+        Row("pmosHV", 3, 0.5, fingers(CASCODES, P_CASCODES, "VDD"))], x, y,
+        lowered=(4, 6), depth=WIDE_DROP)
     pins = {"cascodes": cascodes}
     supply = y + 3.5
 
     # BIAS AND TAIL
     pins.update(tracks(sheet, bias, {"VDD": 1.0, "VCN": 2.0}))
     for strip in bias.strips("VBP"):
-        strap(sheet, strip, y, bias.top + 0.46)
+        strap(sheet, strip, bias.y, bias.top + 0.46)
     for row in (bias, tail):
         bar(sheet, row, 1, {"VBP"}, 0.18)
-    tracks(sheet, switch, {"VDD": 1.0, "TPS": 1.5})
-    sheet.hline(METAL2, y + 1.0, bias.x1 - 0.3, switch.strips("VDD")[0])
+    tracks(sheet, switch, {"VDD": 1.0 - WIDE_DROP, "TPS": 1.5})
+    sheet.hline(METAL2, bias.y + 1.0, bias.x1 - 0.3, switch.strips("VDD")[0])
     far = gate_contact(sheet, *switch.gates[0][:2], switch.top, 1)
     sheet.via1(switch.gates[0][0] + 0.2, far + 0.1)
     sheet.pad(METAL2, switch.gates[0][0] + 0.2, far + 0.1)
     pins["ENB_switch"] = (switch.gates[0][0] + 0.2, far + 0.1)
-    pins["TP"] = tracks(sheet, tail, {"TP": 0.5, "TPS": 1.5})["TP"]
-    sheet.hline(METAL2, y + 1.5, switch.strips("TPS")[0], tail.strips("TPS")[0])
+    pins["TP"] = tracks(sheet, tail, {"TP": 0.5 + WIDE_DROP, "TPS": 1.5 + WIDE_DROP})["TP"]
+    sheet.hline(METAL2, switch.y + 1.5, switch.strips("TPS")[0], tail.strips("TPS")[0])
     tracks(sheet, clamp, {"TP": 0.5, "VSS": 2.5})
-    sheet.hline(METAL2, y + 0.5, tail.strips("TP")[-1], clamp.strips("TP")[0])
-    pins["VSS"] = (clamp.strips("VSS")[0], y + 2.5)
+    sheet.hline(METAL2, clamp.y + 0.5, tail.strips("TP")[-1], clamp.strips("TP")[0])
+    pins["VSS"] = (clamp.strips("VSS")[0], clamp.y + 2.5)
     sheet.pad(METAL2, *pins["VSS"])
 
     # VCP BAR
@@ -529,13 +541,13 @@ def pband(sheet, x, y):
         for strip in row.strips("VDD"):
             strap(sheet, strip, y, supply + 0.145, 0.4 if row is drive else 0.21)
             sheet.via1(strip, supply)
-    sheet.box(METAL2, x - 1.5, supply - 0.5, inverter.x1, supply + 0.5)
+    sheet.box(METAL2, x - 1.24, supply - 0.5, inverter.x1, supply + 0.5)
     sheet.hline(METAL2, supply, diode.strips("VDD")[0] - 0.145, cascodes.x1)
     for strip in drive.strips("VOUT"):
         for height in (0.45, 1.0, 1.55):
             sheet.via1(strip, y + height)
-    sheet.box(METAL2, x - 1.5, y + 0.3, drive.strips("VOUT")[-1] + 0.145, y + 1.7)
-    pins["VOUT"] = (x - 1.5, y + 1.0)
+    sheet.box(METAL2, x - 1.24, y + 0.3, drive.strips("VOUT")[-1] + 0.145, y + 1.7)
+    pins["VOUT"] = (x - 1.24, y + 1.0)
     low = bar(sheet, drive, -1, {"GP"}, 0.18)
     bar(sheet, first, -1, {"GP"}, 0.18)
     sheet.box(GATPOLY, drive.gates[-1][1], low - 0.15, first.gates[0][0], low + 0.15)
@@ -586,7 +598,7 @@ def nband(sheet, x, top, cascode_x):
             sheet.via1(strip, drive.y + height)
     sheet.box(METAL2, x - 1.5, drive.y + 0.3, drive.strips("VOUT")[0] + 0.145, drive.y + 1.7)
     pins["VOUT"] = (x - 1.5, drive.y + 1.0)
-    pins["VSS"] = (sum(drive.strips("VSS")) / 2, top + 0.75)
+    pins["VSS"] = (sum(drive.strips("VSS")) / 2, top + 0.6)
     for row, net, name in ((first, "VOUT1", "VOUT1"), (park, "GN", "GN_park")):
         strip = row.strips(net)[0]
         sheet.via1(strip, row.top - 0.25)
@@ -658,15 +670,16 @@ def nband(sheet, x, top, cascode_x):
 # MIRROR BLOCK
 # The L = 10 um devices stand upright, so the N reference, its copies and the split mirror
 # share one gate line each across their fingers. Sources are at the bottom, drains on top.
-MIRROR = [("M1", 4, "IREF", "IREF", 0.3), ("M2", 2, "VBP", "IREF", 0.3),
-          ("M4", 1, "VCP", "IREF", 1.0), ("M4n", 0.3, "VCN", "VCN", 0.8),
+MIRROR = [("M1", 4, "IREF", "IREF", 0.25), ("M2", 2, "VBP", "IREF", 0.25),
+          ("M4", 1, "VCP", "IREF", 0.73), ("M4n", 0.3, "VCN", "VCN", 0.73),
           ("dummy", 1, "VSS", "VSS", 0.54), ("M19", 1, "FP1", "X", 0.3),
           ("M20a", 1, "FP2A", "X", 0.44), ("M20b", 1, "FP2B", "X", 0.3),
           ("M19", 1, "FP1", "X", 0.54), ("dummy", 1, "VSS", "VSS", 0.0)]
 
 
-def mirror(sheet, x, top, rail):
+def mirror(sheet, x, top):
     bottom = top - 10.68
+    rail = bottom - 0.27
     gate_low, gate_high = bottom + 0.34, bottom + 10.34
     middle = bottom + 5.34
     pins = {}
@@ -702,6 +715,8 @@ def mirror(sheet, x, top, rail):
                 sheet.box(METAL1, edge + side * 0.09, middle - 0.13, edge + side * 0.35, top - 0.05)
             if name != "dummy":
                 sheet.box(METAL1, edge + side * 0.35, top - 0.30, (x0 + x1) / 2, top - 0.05)
+    # the sources meet in Metal1 under the block and reach the tie column on the left
+    sheet.box(METAL1, x - 0.84, rail, cursor, bottom)
     x0 = placed[6][2]
     split = (x0 + placed[7][1]) / 2
     sheet.box(CONT, split - 0.08, middle - 0.08, split + 0.08, middle + 0.08)
@@ -712,22 +727,38 @@ def mirror(sheet, x, top, rail):
 
 
 # RESISTOR
+# A 0.7 um segment pitch passes the kit's deck like 0.8 um and saves a micron of height.
+RC_PITCH = 0.7
+
+
 def resistor(sheet, x, y):
     """RC as ten 70 um segments in series, turned so both ends are on the left; (x, y) is the
-    lower left corner of its EXTBlock."""
+    upper left corner of its EXTBlock."""
     cell = sheet.device("rsil", w="0.5u", l="70u", NumberOfSegments=10, SegmentConnection="Serial",
-                        SegmentSpacing="0.8u")
-    origin = (x + 0.53, y + 7.88)
+                        SegmentSpacing=f"{RC_PITCH}u")
+    origin = (x + 0.53, y - 0.18)
     sheet.place(cell, *origin, rotation=-math.pi / 2)
-    return (origin[0] - 0.2, origin[1] - 0.25), (origin[0] - 0.2, origin[1] - 7.45)
+    return (origin[0] - 0.2, origin[1] - 0.25), (origin[0] - 0.2, origin[1] - 0.25 - 9 * RC_PITCH)
+
+
+# LEVELS
+# The substrate tie row under the N pair is 0.3 um high and clears the feedback stack on the
+# pair's VOUT1 bar by the Metal1 space. The mirror block and the N devices hang under it, and
+# the P band's short rows stand on the ntap row over the P pair.
+PTAP_Y = -0.25  # centre of the substrate tie row
+MIRROR_TOP = -0.65
+N_BAND_TOP = -0.85
+NTAP = (6.82, 7.34)  # the ntap row over the P pair
+P_BASE = 8.14  # bottom of the P band's short rows
+COLUMN = 0.69  # from the N row's ends to the centres of the 0.3 um substrate tie columns
 
 
 # WIRING
 # Metal4 lines over the N band and over the P band, y in um; the signal lines keep away from
 # the bias lines to hold their coupling down
 SWITCH = 7.15  # the N fold lines change from Metal3 to Metal5 over the ntap row
-N_WAYS = {"GN": -5.65, "EN": -6.3, "ENB": -6.9, "X": -7.7, "IREF": -8.7, "VCN": -9.5}
-P_WAYS = {"GP": 8.5, "ENB": 10.7, "VCP": 12.5}
+N_WAYS = {"GN": -4.45, "EN": -5.3, "ENB": -5.9, "X": -6.7, "IREF": -7.7, "VCN": -8.5}
+P_WAYS = {"GP": P_BASE + 0.25, "ENB": P_BASE + 2.45, "VCP": P_BASE + 4.25}
 
 
 def column(sheet, x, *stops, ends=()):
@@ -749,7 +780,7 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
     cascodes = band["cascodes"]
     pins = {}
 
-    vcn = base["VCN"][0][0] + 1.85
+    vcn = base["VCN"][0][0] + 2.12
 
     # CASCODE DRAINS
     # one Metal3 line a net from the N cascodes to the P cascodes, clear of the fold lines
@@ -800,9 +831,23 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
     # FP2B lines leave from the stacks in the lower P row.
     levels = {"FP1": 4, "FP2A": 5, "FP2B": 5}
 
-    def drop(net, x, y):
-        """Metal3 from the node's track straight down to Metal2 at (x, y)."""
+    def drop(net, x, y, step=False):
+        """Metal3 from the node's track straight down to Metal2 at (x, y). With step, a drop
+        that would pass beside one of the node's own stacks or one of FN1's towers on the N
+        pair leaves from the stack, or clear of the tower, and steps over in Metal2 at the
+        bottom."""
         spots, height = pair[net]
+        if step:
+            near = min(spots, key=lambda spot: abs(spot - x))
+            tower = min(pair["FN"]["FN1"], key=lambda strip: abs(strip - x))
+            line = x
+            if 0 < abs(near - x) < 0.6:
+                line = near
+            elif abs(tower - x) < 0.63:
+                line = tower + (0.63 if x > tower else -0.63)
+            if line != x:
+                sheet.hline(METAL2, y, min(x, line), max(x, line))
+                x = line
         if x not in spots:
             sheet.tower(x, height, 3, levels[net])
         if not min(spots) < x < max(spots):
@@ -820,7 +865,7 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
 
     for net in ("FP1", "FP2A", "FP2B"):
         for x, y in base[net]:
-            drop(net, x, y)
+            drop(net, x, y, step=True)
     x, y = low["clamp FP1"]
     line = min(pair["FP1"][0], key=lambda spot: abs(spot - x))
     drop("FP1", line, y)
@@ -871,7 +916,7 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
     across(sheet, N_WAYS["VCN"], vcn, gates[0])
     x, y = base["IREF"][0]
     column(sheet, x, y, ends=[N_WAYS["IREF"]])
-    pins["IREF"] = (x, -4.0)
+    pins["IREF"] = (x, -3.0)
     x, y = low["IREF"]
     sheet.stack(x, y)
     sheet.vline(METAL3, x, N_WAYS["IREF"], y)
@@ -896,7 +941,7 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
     across(sheet, P_WAYS["GP"], x, x2, lines["GP"])
     x, y = low["GN_drive"]
     sheet.stack(x, y)
-    sheet.vline(METAL3, x, N_WAYS["GN"], y)
+    sheet.vline(METAL3, x, min(N_WAYS["GN"], y - 0.6), y)
     x2, y2 = low["GN_park"]
     sheet.via2(x2, y2)
     sheet.vline(METAL3, x2, N_WAYS["GN"], y2)
@@ -932,20 +977,24 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
     bar_y = pair["VOUT1"][1]
     x, y = low["VOUT1"]
     sheet.via2(x, y)
-    sheet.stack(x, bar_y)
+    sheet.tower(x, PTAP_Y, 3, 5)
+    sheet.hline(METAL5, PTAP_Y, pair["VOUT1"][0], x)
+    # VOUT1 takes the resistor's upper end, so its line is short; VOUT rises from the lower end
     (top_x, top_y), (end_x, end_y) = ends
+    sheet.via1(top_x, top_y)
+    sheet.hline(METAL2, top_y, top_x, x)
+    column(sheet, x, top_y, ends=[bar_y])
     sheet.via1(end_x, end_y)
-    sheet.hline(METAL2, end_y, end_x, x)
-    column(sheet, x, end_y, ends=[bar_y])
-    sheet.stack(top_x, top_y)
+    sheet.hline(METAL2, end_y, end_x - 0.7, end_x)
+    sheet.via2(end_x - 0.7, end_y)
     out_x, out_y = low["VOUT"]
-    sheet.vline(METAL3, top_x, top_y, out_y)
+    sheet.vline(METAL3, end_x - 0.7, end_y, out_y)
     for step in range(3):
         for row in range(3):
             at = (out_x + 0.3 + 0.5 * step, out_y - 0.5 + 0.5 * row)
             sheet.via2(*at)
             sheet.via3(*at)
-    sheet.box(METAL3, out_x + 0.1, out_y - 0.7, top_x + 0.12, out_y + 0.7)
+    sheet.box(METAL3, out_x + 0.1, out_y - 0.7, max(top_x + 0.12, out_x + 1.5), out_y + 0.7)
     x, y = band["VOUT"]
     for step in range(3):
         for row in range(3):
@@ -960,29 +1009,30 @@ def wire(sheet, south, pair, band, fold, base, low, ends, top_rail):
 
     # SUPPLIES
     # the output stage's supply comes down a wide Metal3 line at the left edge
-    supply, rail = band["supply"], top_rail + 0.3
+    supply, rail = band["supply"], top_rail + 0.26
     sheet.hline(METAL2, supply, 0.4, cascodes.x1)
     column(sheet, 20.0, supply, band["VDD"][2])
     x = cascodes.x1 - 0.74
     sheet.stack(x, rail)
     column(sheet, x, supply, ends=[rail])
-    sheet.stack(1.0, 7.15)
-    column(sheet, 1.0, supply, ends=[7.15])
-    sheet.box(METAL3, -1.1, supply - 0.5, 0.1, rail + 0.2)
-    for x in (-0.95, -0.5, -0.05):
+    sheet.stack(1.1, SWITCH)
+    column(sheet, 1.1, supply, ends=[SWITCH])
+    sheet.box(METAL3, -0.84, supply - 0.5, 0.36, rail + 0.2)
+    for x in (-0.69, -0.24, 0.21):
         for y in (supply - 0.25, supply + 0.25):
             sheet.via2(x, y)
         sheet.via2(x, rail)
         sheet.via1(x, rail)
-    sheet.box(METAL2, -1.1, rail - 0.12, 0.1, rail + 0.12)
-    pins["VDD"] = (-0.5, 16.0)
+    sheet.box(METAL2, -0.84, rail - 0.12, 0.36, rail + 0.12)
+    sheet.box(METAL1, -0.84, rail - 0.2, 0.36, rail + 0.2)
+    pins["VDD"] = (-0.24, 16.0)
     pins["VSS"] = low["VSS"]
     # the VSS line comes down between two strips of the pairs, clear of their stacks
     x, y = band["VSS"]
     x = snap(max(strip for strip in south.sd if strip < x) + 1.44)
     sheet.hline(METAL2, y, band["VSS"][0], x)
-    sheet.stack(x, -1.1)
-    column(sheet, x, y, ends=[-1.1])
+    sheet.stack(x, PTAP_Y)
+    column(sheet, x, y, ends=[PTAP_Y])
     return pins
 
 
@@ -998,35 +1048,43 @@ def build(sheet):
     # the N devices and RC below
     north, south, upper, pair = pairs(sheet, 0, 2.16 - N_FINGER)
     width = north.x1
-    band = pband(sheet, 0.4, 8.25)
-    top_rail = 21.90
-    fold = sources(sheet, width / 2, 14.91, top_rail)
-    base, mirror_end = mirror(sheet, 0.0, -1.65, -13.2)
-    low = nband(sheet, mirror_end + 1.2, -1.85, band["cascodes"].x0)
-    ends = resistor(sheet, mirror_end + 0.6, -13.86)
-    left, right = -0.84, width + 0.84
+    band = pband(sheet, 0.4, P_BASE)
+    # the rail clears the thick-oxide edge, which clears the fold sources' gates
+    rise = P_BASE - WIDE_DROP + 6.66
+    top_rail = rise + 6.62
+    fold = sources(sheet, width / 2, rise, top_rail)
+    base, mirror_end = mirror(sheet, 0.0, MIRROR_TOP)
+    low = nband(sheet, mirror_end + 1.2, N_BAND_TOP, band["cascodes"].x0)
+    ends = resistor(sheet, mirror_end + 0.4, N_BAND_TOP - 3.58)
+    left, right = -COLUMN, width + COLUMN
+    inner = (0.61, width - 0.61)
+    floor = MIRROR_TOP - 10.95
 
     # TIES AND RAILS
-    tie(sheet, "ptap1", left - 0.3, -13.47, mirror_end, -12.87)
-    tie(sheet, "ptap1", left - 0.3, -1.40, right + 0.3, -0.80)
+    # the mirror block is tied by the row above it and the left column, which its sources reach;
+    # the well ties beside the P rows stand inside the thick-oxide region, 0.62 um in the well
+    tie(sheet, "ptap1", left + 0.15, PTAP_Y - 0.15, right - 0.15, PTAP_Y + 0.15)
+    tie(sheet, "ptap1", left - 0.15, floor + 0.03, left + 0.15, 2.53)
+    tie(sheet, "ptap1", right - 0.15, PTAP_Y - 0.15, right + 0.15, 2.53)
     for x in (left, right):
-        tie(sheet, "ptap1", x - 0.3, -0.80, x + 0.3, 2.53)
-        tie(sheet, "ntap1", x - 0.3, 3.40, x + 0.3, 6.85)
-        sheet.box(METAL1, x - 0.24, 3.05, x + 0.24, 3.5)
-        sheet.box(METAL1, x - 0.24, 6.7, x + 0.24, 7.0)
-        sheet.box(METAL1, x - 0.24, -0.95, x + 0.24, -0.65)
-    tie(sheet, "ntap1", left - 0.3, 6.85, width + 1.14, 7.45)
-    tie(sheet, "ntap1", left - 0.3, top_rail, width + 1.14, top_rail + 0.6)
+        sheet.box(METAL1, x - 0.15, PTAP_Y - 0.09, x + 0.15, PTAP_Y + 0.09)
+    sheet.box(METAL1, left, PTAP_Y - 0.09, right, PTAP_Y + 0.09)
+    for x in inner:
+        tie(sheet, "ntap1", x - 0.26, 3.40, x + 0.26, NTAP[0])
+        sheet.box(METAL1, x - 0.2, 3.05, x + 0.2, 3.5)
+        sheet.box(METAL1, x - 0.2, NTAP[0] - 0.15, x + 0.2, NTAP[0] + 0.15)
+    tie(sheet, "ntap1", inner[0] - 0.26, NTAP[0], inner[1] + 0.26, NTAP[1])
+    tie(sheet, "ntap1", -0.03, top_rail, width + 0.03, top_rail + 0.52)
 
     # WELLS
-    sheet.box(NWELL, left - 0.54, 2.78, width + 1.38, top_rail + 0.84)
-    sheet.box(TGO, -0.27, -5.67, width + 0.27, 21.62)
-    sheet.box(TGO, -0.27, -12.6, mirror_end + 0.27, -5.67)
+    sheet.box(NWELL, -0.27, 2.78, width + 0.27, top_rail + 0.76)
+    sheet.box(TGO, -0.27, N_BAND_TOP - 3.55, width + 0.27, rise + 6.34)
+    sheet.box(TGO, -0.27, floor, mirror_end + 0.27, N_BAND_TOP - 3.55)
     sheet.box(PSD, south.x0 - 0.18, south.y - 0.4, south.x1 + 0.18, upper.top + 0.4)
-    for x, bottom in ((left, -13.17), (right, -1.1)):
-        for y in sorted({bottom, -1.1, 2.2}):
+    for x, bottom in ((left + 0.04, floor + 0.19), (right - 0.04, PTAP_Y)):
+        for y in sorted({bottom, PTAP_Y, 2.2}):
             sheet.stack(x, y)
-        column(sheet, x, bottom, -1.1, ends=[2.2])
+        column(sheet, x, bottom, PTAP_Y, ends=[2.2])
 
     # PORTS
     pins = wire(sheet, south, pair, band, fold, base, low, ends, top_rail)
