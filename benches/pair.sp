@@ -64,7 +64,7 @@ ceven col_even 0 {cload}
 .options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .control
 save v(dacp) v(dacn) v(poldrive) v(col_odd) v(col_even) v(xdut.run) v(xdut.outp) v(xdut.outn) i(vdd)
-tran 5n 61.1u 0 20n
+tran 5n 61.1u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata pair.txt v(dacp) v(dacn) v(poldrive) v(col_odd) v(col_even) v(xdut.run) v(xdut.outp) v(xdut.outn) i(vdd)

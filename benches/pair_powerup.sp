@@ -66,7 +66,7 @@ save v(dacp) v(dacn) v(col_odd) v(col_even) v(xdut.run) i(vdd) i(vddc)
 + @n.xdut.xnegativeeven.xmn.nsg13_hv_nmos[ids] @n.xdut.xnegativeeven.xmp.nsg13_hv_pmos[ids]
 + @n.xdut.xpositiveeven.xmn.nsg13_hv_nmos[ids] @n.xdut.xpositiveeven.xmp.nsg13_hv_pmos[ids]
 + @n.xdut.xnegativeodd.xmn.nsg13_hv_nmos[ids] @n.xdut.xnegativeodd.xmp.nsg13_hv_pmos[ids]
-tran 10n 85u 0 20n
+tran 10n 85u 0 15n
 
 * current through the four switches, EN held low until the strobe
 let switches = abs(@n.xdut.xpositiveodd.xmn.nsg13_hv_nmos[ids]) + abs(@n.xdut.xpositiveodd.xmp.nsg13_hv_pmos[ids])

@@ -38,3 +38,22 @@
 
 These are workarounds. A change to the pair or its benches must be run again at all four
 corners, since a run that stops on a clock edge gives no figure.
+
+## With the buffer drawn within 3,000 um2
+
+The 2,997.2 um2 drawing (notes/area-redraw.md) changed the extracted buffer that both halves of
+the pair run, and the whole CI run at commit 2442d8b stopped the pair bench at clock edges at
+tt, slow_cold and fast_hot ("trouble with node clk", 41.2, 45.2 and 41.1 us) and the power-up
+bench at tt with POL's shifter tipped low (65.2 us, xdut.en_33). Raising itl4 to 100 changed
+nothing. Each bench was then run alone at every corner and latch state
+(`signoff sim` of copies of the decks, at commit 2442d8b):
+
+| maximum step | pair, 4 corners | pair_powerup, 8 runs |
+|---|---|---|
+| 20 ns (before) | 3 stop | 1 stops (tt, POL low) |
+| 10 ns | all run through | 1 stops (fast_hot, POL low) |
+| 15 ns | | all run through |
+
+The pair bench now takes a 10 ns maximum step and the power-up bench 15 ns. Both ran through at
+every corner and state and printed the same figures as before the redraw, within 0.01 mV on the
+columns. The stops still move with the step limit, so this remains a workaround.
