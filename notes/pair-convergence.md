@@ -55,5 +55,6 @@ nothing. Each bench was then run alone at every corner and latch state
 | 15 ns | | all run through |
 
 The pair bench now takes a 10 ns maximum step and the power-up bench 15 ns. Both ran through at
-every corner and state and printed the same figures as before the redraw, within 0.01 mV on the
-columns. The stops still move with the step limit, so this remains a workaround.
+every corner and state, and the pair bench's column errors (4.83, 4.53, 6.05 and 4.78 mV) are
+those of the drawing before the redraw. The stops still move with the step limit, so this
+remains a workaround.
