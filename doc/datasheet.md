@@ -57,7 +57,11 @@ comparator window, a design aid, open loop on the block schematics. Corners are 
 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs) and fast_hot
 (ff, 3.6 V, 85 C, bcs).
 
-The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI run of 2026-12-25 on a clean clone of commit 2fedd40 (runs/ci_time.md). Its spec check passed 32 of 35 items, and only the three unmet rows below failed. The buffer rows printed the same figures in the whole run at feb05c2. The settle row and the slow power-up rows were run later, one bench and corner at a time, at commit 6754d32 (`signoff sim signoff/wisp_column.toml settle --corner CORNER` and `signoff sim signoff/wisp_column.toml powerup_hold --corner CORNER --at cload=LOAD`), after the settle bench gained its end levels. The comparator bench, which now holds VOUT at the input level, gave the same windows at that commit. The pair, whose blocks are not drawn, runs both buffers as the extracted layout and its own blocks and pol_seq's cells as schematics.
+The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI run of
+2026-12-25 on a clean clone of commit a875deb (runs/ci_time.md), with the buffer drawn within
+3,000 um2. Its spec check passed 36 of 39 items, and only the three unmet rows below failed. The
+pair, whose blocks are not drawn, runs both buffers as the extracted layout and its own blocks
+and pol_seq's cells as schematics.
 
 | row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
@@ -68,21 +72,21 @@ The figures come from the whole `signoff run signoff/wisp_column.toml` in the CI
 | iq_stretch | iq.max_ua | 4 uA | extracted | 5.91 | | | | missed (stretch) |
 | settle, 600 pF | settle.t_us | 6 us | extracted | 3.77 | 3.58 | 4.88 | 4.09 | met |
 | settle_stretch, 600 pF | settle.t_us | 3 us | extracted | 3.77 | | | | missed (stretch) |
-| tracking | track.err_mv | 6.5 mV | extracted | 4.05 | 4.20 | 5.76 | 2.76 | met |
-| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | extracted | 9.02 | | | | met |
-| overshoot, 30 pF | steps.overshoot_pct | 20 % | extracted | 43.6 | 45.4 | 24.9 | 70.6 | missed, pending |
+| tracking | track.err_mv | 6.5 mV | extracted | 4.03 | 4.16 | 5.75 | 2.76 | met |
+| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | extracted | 8.83 | | | | met |
+| overshoot, 30 pF | steps.overshoot_pct | 20 % | extracted | 43.9 | 45.1 | 24.9 | 70.7 | missed, pending |
 | overshoot, 1000 pF | steps.overshoot_pct | 20 % | extracted | 0.01 | 0.00 | 0.02 | 0.10 | met |
 | stability, 30 pF | steps.ring_mv | 2 mV | extracted | 0.29 | 0.00 | 0.76 | 0.00 | met |
-| stability, 1000 pF | steps.ring_mv | 2 mV | extracted | 0.06 | 0.00 | 0.19 | 1.08 | met |
-| model_agreement, 600 pF | model.agree_pct | 15 % | model and extracted | 3.92 | 2.73 | 14.7 | 9.70 | met |
+| stability, 1000 pF | steps.ring_mv | 2 mV | extracted | 0.06 | 0.00 | 0.20 | 1.08 | met |
+| model_agreement, 600 pF | model.agree_pct | 15 % | model and extracted | 3.79 | 3.53 | 14.7 | 9.46 | met |
 | model_settle, 600 pF | model.settle_us | 6 us | model | 2.16 | 2.49 | 3.14 | 1.94 | met |
 | pair_function, 600 pF | pair.err_mv | 6.5 mV | pair, buffers extracted | 4.83 | 4.53 | 6.05 | 4.78 | met |
 
-Rows of the project, judged in the same run (the slow power-up rows at 6754d32 as above):
+Rows of the project, judged in the same run:
 
 | row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | extracted | 6.03 | | | | met |
+| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | extracted | 6.05 | | | | met |
 | window_spread_low, 30 samples | sigma/mean of the window at 0.1 V | 0.2 | schematic | 0.233 | 0.261 | 0.200 | 0.214 | missed, pending |
 | window_spread_mid, 30 samples | same at VDD/2 | 0.2 | schematic | 0.146 | 0.163 | 0.124 | 0.133 | met |
 | window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | schematic | 0.219 | 0.244 | 0.186 | 0.211 | missed, pending |
@@ -92,9 +96,9 @@ Rows of the project, judged in the same run (the slow power-up rows at 6754d32 a
 | powerup_hold_supply, 30 / 600 pF | powerup_hold.hold_peak_ua | 16 uA | extracted | 5.69 / 6.20 | 5.56 / 6.07 | 5.67 / 6.19 | 5.77 / 6.28 | met |
 | powerup_hold_level, 30 / 600 pF | powerup_hold.err_mv | 6 mV | extracted | 4.35 / 4.62 | 3.97 / 4.23 | 4.72 / 5.19 | 2.57 / 2.57 | met |
 | powerup_hold_iq, 30 / 600 pF | powerup_hold.iq_ua | 8 uA | extracted | 5.90 / 5.90 | 5.79 / 5.79 | 5.83 / 5.84 | 6.01 / 6.01 | met |
-| park_hold | park.pp_mv | 2 mV | extracted | 0.16 | 0.14 | 0.16 | 0.47 | met |
+| park_hold | park.pp_mv | 2 mV | extracted | 0.16 | 0.14 | 0.17 | 0.46 | met |
 | park_iq | park.iq_ua | 8 uA | extracted | 3.99 | 3.94 | 3.99 | 4.07 | met |
-| park_settle, 600 pF | park.t_us | 6 us | extracted | 2.98 | 3.86 | 4.96 | 2.72 | met |
+| park_settle, 600 pF | park.t_us | 6 us | extracted | 2.98 | 3.86 | 4.96 | 2.76 | met |
 
 The settle bench steps between 0.1 V and VDD - 0.1 V both ways, between mid-scale and either
 end, and to 0.5, 1.0, 1.5, 2.0, 2.2, 2.5 V and VDD - 0.6 V from each end, 34 edges in all. The
@@ -108,12 +112,13 @@ at slow_cold. Less that charge the supply peaks at 5.8 to 6.0 uA, within 2 nA of
 value, and during the hold it stays at 5.6 to 6.3 uA.
 
 Unmet rows:
-- The 30 pF overshoot misses the specification's 20 % at every corner (43.6 % at tt, 70.6 % at
+- The 30 pF overshoot misses the specification's 20 % at every corner (43.9 % at tt, 70.7 % at
   fast_hot, worst on the 20 mV step up at VDD - 0.1 V). The loop is underdamped at light loads
   because RC was chosen for 600 pF settling. At fast_hot the overshoot stays above 20 % up to
   about 100 pF (27 %), and it falls under 3 % from 300 pF at every corner (doc/overshoot_load.png).
-  The planned remedy is a tail switch that hands the idle pair's tail to the live pair near each
-  rail.
+  Three recorded attempts of a light-load redesign meet the row on the bare schematic but not
+  with this drawing's wiring (32.5 % at slow_cold and 21.2 % at fast_hot at best), so the buffer
+  is unchanged (notes/light-load-redesign.md).
 - The comparator window's spread at 0.1 V and VDD - 0.1 V exceeds the project's 0.2 at three
   corners (up to 0.261 at slow_cold). The window stays open under mismatch by 3.8 to 4.1 sigma
   in 300 samples at slow_cold, so a few columns in a large panel can rest with both output
@@ -177,9 +182,10 @@ fit t_on, so the model bench stops at two corners instead of printing a failing 
 
 ![Layout](layout.png)
 
-The drawn buffer takes 3,325.5 um2 (90.9 by 36.6 um), above the 3,000 um2 budget. The
-28-finger N pair row and the fold source row set its width. It passes the kit's DRC and LVS
-in `signoff run signoff/wisp_column_drawn.toml`, and its wiring adds 437 fF.
+The drawn buffer takes 2,997.2 um2 (89.71 by 33.41 um), within its 3,000 um2 budget. The
+28-finger N pair row and the fold source row set its width, and every space between rows is at
+the kit's minimum (notes/area-redraw.md). It passes the kit's DRC and LVS in
+`signoff run signoff/wisp_column_drawn.toml` in the same CI run, and its wiring adds 449 fF.
 
 ## Polarity-switched pair
 

@@ -118,4 +118,5 @@ show two mechanisms:
 
 The row stays pending with the drawn buffer's figures. A next round would draw attempt 3 with GP
 and GN under about 6 fF each and the fold nets apart as today, and would need about 450 um2 more
-device area than today's buffer, against an area budget that today's drawing already exceeds.
+device area than today's buffer, which is drawn 2.8 um2 inside its area budget
+(notes/area-redraw.md).
