@@ -102,9 +102,11 @@ study: layout
 switch:
 	$(PYTHON) runs/switch_steps.py
 
-# recorded outside CI: the shortest benches at the crossings of the operating range
+# recorded outside CI: the shortest benches at the crossings of the operating range, and the
+# tracking staircase into 30 pF at every crossing of supply and temperature with tt, ss and ff
 crossings:
-	$(PYTHON) runs/crossings.py
+	$(PYTHON) runs/crossings.py --benches line comparator steps park pair_control pair_reset
+	$(PYTHON) runs/crossings.py --benches track --out runs/crossings_track.csv
 
 # recorded outside CI: tracking through both hand-over bands in 10 mV stairs at every corner
 bands:

@@ -5,13 +5,18 @@ from light_load import ROOT, run_all, snapshot, views, write_csv
 CONFIG = ROOT / "runs" / "crossings.toml"
 WORK = ROOT / "build" / "crossings"
 CROSSINGS = ["slow_cold", "fast_cold", "fast_hot_low", "slow_bcs", "fast_wcs", "slow_cold_high"]
-BENCHES = [  # the shortest bench of each block, with its signoff sim options
-    ("line", []),
-    ("comparator", ["--samples", "0"]),
-    ("steps", ["--at", "cload=30p"]),
-    ("park", []),
-    ("pair_control", []),
-    ("pair_reset", []),
+# every crossing of supply and temperature with tt, ss and ff devices, passives following them
+SUPPLY_TEMPERATURE = ["tt", "typ_cold_low", "typ_cold_high", "typ_hot_low", "typ_hot_high",
+                      "slow_cold", "slow_cold_high", "slow_hot", "slow_hot_high",
+                      "fast_cold", "fast_cold_low", "fast_hot_low", "fast_hot"]
+BENCHES = [  # the shortest bench of each block, with its signoff sim options and crossings
+    ("line", [], CROSSINGS),
+    ("comparator", ["--samples", "0"], CROSSINGS),
+    ("steps", ["--at", "cload=30p"], CROSSINGS),
+    ("park", [], CROSSINGS),
+    ("pair_control", [], CROSSINGS),
+    ("pair_reset", [], CROSSINGS),
+    ("track", [], SUPPLY_TEMPERATURE),
 ]
 NAMES = ["crossing", "bench", "row", "figure", "value", "unit", "limit", "status", "at", "note"]
 
@@ -38,9 +43,11 @@ def records(crossing, run, project):
 
 def main():
     parser = argparse.ArgumentParser(description="Shortest benches at the crossings of the operating range")
-    parser.add_argument("--benches", nargs="+", choices=[name for name, _ in BENCHES],
-                        default=[name for name, _ in BENCHES])
-    parser.add_argument("--crossings", nargs="+", choices=CROSSINGS, default=CROSSINGS)
+    everywhere = sorted({crossing for _, _, crossings in BENCHES for crossing in crossings})
+    parser.add_argument("--benches", nargs="+", choices=[name for name, _, _ in BENCHES],
+                        default=[name for name, _, _ in BENCHES])
+    parser.add_argument("--crossings", nargs="+", choices=everywhere, default=everywhere,
+                        help="run only at these crossings, each bench where it is listed")
     parser.add_argument("--out", default=str(ROOT / "runs" / "crossings.csv"))
     args = parser.parse_args()
 
@@ -57,8 +64,10 @@ def main():
         raise SystemExit(f"crossings: no corner {', '.join(missing)} in {config_name}")
 
     config = tree / config_name
-    options = dict(BENCHES)
-    keys = [(crossing, bench) for crossing in args.crossings for bench in args.benches]
+    options = {name: flags for name, flags, _ in BENCHES}
+    where = {name: crossings for name, _, crossings in BENCHES}
+    keys = [(crossing, bench) for crossing in args.crossings for bench in args.benches
+            if crossing in where[bench]]
     jobs = [(tree, config, bench, crossing, WORK / crossing / bench, options[bench]) for crossing, bench in keys]
     runs = dict(zip(keys, run_all(jobs)))
 

@@ -266,7 +266,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make loads` | steps at 1 to 30 pF at every corner, each 30 pF step with IREF at 1 and 2 uA, and GP and GN through those steps, into runs/ |
 | `make study` | the light-load redesign's attempts (runs/study/*.patch) beside today's buffer on the schematic, bare, with the drawing's wiring and with 12 fF on each gate node, and the mirror units alone, into runs/ |
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
-| `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, into runs/ |
+| `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, and the tracking staircase into 30 pF at every crossing of supply and temperature with tt, ss and ff devices, into runs/ |
 | `make bands` | tracking through both hand-over bands in 10 mV stairs into 30 pF at every corner, extracted layout, into runs/bands.csv (about 7 minutes) |
 | `make branch_current` | supply current by branch on every stair of the iq staircase at tt, schematic, into runs/branch_current.csv (about 10 s) |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
@@ -285,6 +285,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | runs/redesign_steps.csv | `make study` | each 20 mV step into 30 pF of the same runs, with its peak and drift |
 | runs/mirror_units.csv | `make study` (sizing/mirror.py) | ratio spread and bandwidth of the bottom mirror alone for units with and without rhigh degeneration, slow_cold |
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
+| runs/crossings_track.csv | `make crossings` | the tracking row into 30 pF at 3.0 V and 3.6 V, -20 C and 85 C, with tt, ss and ff devices and tt alone, extracted layout |
 | runs/bands.csv | `make bands` | settled error and peak-to-peak over the last 1 us of every 10 mV stair from 0.40 V to 1.00 V and from VDD - 1.40 V to VDD - 0.60 V, up and down, at every corner, extracted layout |
 | runs/branch_current.csv | `make branch_current` | current of each bias, tail, fold, mirror, clamp and output branch on every settled stair of the iq staircase at tt, with the supply current and what the VDD-side and VSS-side sums leave of it, schematic |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
