@@ -143,8 +143,9 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
      - Below about 15 pF the loop oscillates (1 pF swings rail to rail at 8.5 MHz at tt), and the
        polarity pair leaves each buffer on about 1 pF during its dead time.
      - blocks the pair
-     - The minimum stable load is recorded at every corner: 20 pF, and
-       30 pF at slow_cold on the extracted layout. A park input EN was added:
+     - The minimum stable load is 30 pF on the extracted layout: 20 pF holds a limit cycle
+       on the hand-over levels at tt, slow_hot and fast_hot, and 30 pF fails at ff and -20 C.
+       A park input EN was added:
        low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
        and the parked supply falls to 4.6 uA.
      - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner;
@@ -276,3 +277,9 @@ benches and on that plan.
        with the drawing's wiring, the output devices' leakage at rest, which no attempt
        removed.
      - runs/gate_leakage.csv; runs/redesign_steps.csv
+   * - D1
+     - Documents claimed a stable 20 pF load, a 330 ohm switch, the detector's current at any
+       VDDC, and no line time for the pair.
+     - costs trust
+     - Narrowed to what the runs show.
+     - runs/stable_load.csv; runs/crossings_track.csv

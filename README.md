@@ -105,9 +105,9 @@ the decode half on (notes/shifter-floating-output.md).
 
 | cell | contents | ports |
 |---|---|---|
-| wp_switch | transmission gate, NMOS 10 um and PMOS 20 um, at most 330 ohm | A B ON ONB VDD VSS |
+| wp_switch | transmission gate, NMOS 10 um and PMOS 20 um | A B ON ONB VDD VSS |
 | wp_shift | input inverter on VDDC, cross-coupled latch on VDD, clamp on HOLD | IN OUT OUTB HOLD VDD VDDC VSS |
-| wp_por | VDDC detector on VDD with READY and HOLD, 6 to 77 nA with VDDC valid | VDD VDDC READY HOLD VSS |
+| wp_por | VDDC detector on VDD with READY and HOLD, 6 to 77 nA with VDDC at its corner value (1.32 V beside 3.6 V at fast_hot) | VDD VDDC READY HOLD VSS |
 | wp_decode | RUN (EN and READY) for the buffers' park inputs, both gate drives of each path | EN POL READY RUN STRAIGHT STRAIGHT_B CROSSED CROSSED_B VDD VSS |
 | wp_wires | estimated routing, 1 pF on each buffer output (the pair is not drawn) | OUTP OUTN VSS |
 | wisp_pair | the blocks above, pol_seq, both buffers and their hold capacitors | VDD VSS VDDC IREFP IREFN VINP VINN COL_ODD COL_EVEN CLK RST_N POL LD |
@@ -129,7 +129,7 @@ the decode half on (notes/shifter-floating-output.md).
 | VDD, VSS | 3.0 to 3.6 V | supply, -20 to 85 C |
 | IREF | 1 uA into the pin, fed from VDD | bias; counted in the quiescent current |
 | VIN | 0 V to VDD | DAC tap |
-| VOUT | 0.05 V to VDD - 0.05 V | column, stable from 30 pF (20 pF but at slow_cold) up to 1000 pF tested |
+| VOUT | 0.05 V to VDD - 0.05 V | column, 30 pF to 1000 pF; 30 pF holds a limit cycle at ff and -20 C (runs/crossings_track.csv) |
 | EN | 3.3 V logic, high to operate | low parks the buffer: both output stages off, VOUT floating, input tails open |
 
 ## Results
@@ -152,10 +152,13 @@ At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wc
 slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
 
 Both hand-over bands, where limit cycles were met before, are tracked in 10 mV stairs of 6 us
-into 30 pF at every corner on the extracted layout (`make bands`, digest 9be210d6487a). The N
-band runs from 0.40 V to 1.00 V and the P band from VDD - 1.40 V to VDD - 0.60 V, up and back
-down. No stair holds more than 0.45 mV peak-to-peak over its last microsecond (fast_hot, 2.20 V),
-so neither band cycles. The worst settled error is 3.32 mV (slow_hot, 0.99 V on the way down).
+into 30 pF at the four signed-off corners on the extracted layout (`make bands`, digest
+9be210d6487a). The N band runs from 0.40 V to 1.00 V and the P band from VDD - 1.40 V to
+VDD - 0.60 V, up and back down. No stair holds more than 0.45 mV peak-to-peak over its last
+microsecond (fast_hot, 2.20 V), so neither band cycles at those four corners. They are not the
+only ones: into 30 pF the P band holds a limit cycle at ff and -20 C, 156 mV of tracking error
+at 3.6 V and 169 mV at 3.0 V (runs/crossings_track.csv). The worst settled error at the four
+corners is 3.32 mV (slow_hot, 0.99 V on the way down).
 
 | corner | worst error, mV | at | worst peak-to-peak, mV | at |
 |---|---|---|---|---|

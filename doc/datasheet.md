@@ -29,13 +29,15 @@ sequencer pol_seq together for dot-inversion drive of two columns.
 |---|---|
 | supply VDD | 3.0 to 3.6 V |
 | temperature | -20 to 85 C |
-| column load | 30 pF (20 pF at every corner but slow_cold) to 1000 pF, 600 pF nominal |
+| column load | 30 pF to 1000 pF, 600 pF nominal |
 | input level | 0 V to VDD; tracking is specified from 0.05 V to VDD - 0.05 V |
 | IREF | 1 uA |
 
 The loop is unstable below its minimum stable load. On the extracted layout a 10 pF load holds a
-limit cycle of about 2 V at every corner, 20 pF is stable at tt, slow_hot and fast_hot, and
-slow_cold needs 30 pF (runs/stable_load.csv, `make loads`). A buffer that must sit on a lighter
+limit cycle of about 2 V at every corner (runs/stable_load.csv, `make loads`), and 20 pF holds a
+limit cycle on the hand-over levels at tt, slow_hot and fast_hot. 30 pF fails as well at ff and
+-20 C, where the P pair's hand-over holds a limit cycle with 156 mV of tracking error at 3.6 V
+and 169 mV at 3.0 V (runs/crossings_track.csv, `make crossings`). A buffer that must sit on a lighter
 node, such as the pair's buffers while their switches are open, has to be parked.
 
 ## Modes
@@ -210,7 +212,7 @@ paths are decoded from the one shifted POL, so they exclude each other by constr
 
 A strobe sampled at clock edge k drops EN at k. pol_seq takes POL at k + 1 and raises EN at
 k + 2, so both paths are open for two cycles (400 ns at 5 MHz) and POL never changes within a
-cycle of an EN edge. A strobe inside the dead time restarts it. While EN is low the buffers are
+cycle of an EN edge. The pair's rows hold for lines of 10 us. A strobe inside the dead time restarts it. While EN is low the buffers are
 parked, since a buffer left active on the 1 pF of an open switch oscillates. Each buffer output
 carries a 3 pF MIM capacitor that holds the parked output against the output devices' leakage
 while reset holds. A detector of VDDC on VDD keeps EN low and the shifters' outputs clamped until
