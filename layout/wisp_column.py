@@ -668,31 +668,34 @@ def nband(sheet, x, top, cascode_x):
 
 
 # MIRROR BLOCK
-# The L = 10 um devices stand upright, so the N reference, its copies and the split mirror
-# share one gate line each across their fingers. Sources are at the bottom, drains on top.
-MIRROR = [("M1", 4, "IREF", "IREF", 0.25), ("M2", 2, "VBP", "IREF", 0.25),
-          ("M4", 1, "VCP", "IREF", 0.73), ("M4n", 0.3, "VCN", "VCN", 0.73),
-          ("dummy", 1, "VSS", "VSS", 0.54), ("M19", 1, "FP1", "X", 0.3),
-          ("M20a", 1, "FP2A", "X", 0.44), ("M20b", 1, "FP2B", "X", 0.3),
-          ("M19", 1, "FP1", "X", 0.54), ("dummy", 1, "VSS", "VSS", 0.0)]
+# The long devices stand upright, so the N reference, its copies and the split mirror share
+# one gate line each across their fingers. Sources are at the bottom, drains on top. The split
+# mirror's L = 8 um fingers keep the block's drain line and stand 2 um higher, their sources
+# reaching down to the rail in Metal1.
+BLOCK_L = 10
+MIRROR = [("M1", 4, "IREF", "IREF", 0.25, 10), ("M2", 2, "VBP", "IREF", 0.25, 10),
+          ("M4", 1, "VCP", "IREF", 0.73, 10), ("M4n", 0.3, "VCN", "VCN", 0.73, 10),
+          ("dummy", 1, "VSS", "VSS", 0.54, 10), ("M19", 0.8, "FP1", "X", 0.5, 8),
+          ("M20a", 0.8, "FP2A", "X", 0.64, 8), ("M20b", 0.8, "FP2B", "X", 0.5, 8),
+          ("M19", 0.8, "FP1", "X", 0.74, 8), ("dummy", 1, "VSS", "VSS", 0.0, 10)]
 
 
 def mirror(sheet, x, top):
-    bottom = top - 10.68
+    bottom = top - BLOCK_L - 0.68
     rail = bottom - 0.27
-    gate_low, gate_high = bottom + 0.34, bottom + 10.34
     middle = bottom + 5.34
     pins = {}
     cursor = x
     placed = []
-    for name, w, drain, gate, gap in MIRROR:
-        sheet.upright("nmosHV", w, 10, cursor, bottom)
-        placed.append((name, cursor, cursor + w, drain, gate))
+    for name, w, drain, gate, gap, length in MIRROR:
+        base = bottom + BLOCK_L - length
+        sheet.upright("nmosHV", w, length, cursor, base)
+        placed.append((name, cursor, cursor + w, drain, gate, base, length))
         cursor += w + gap
-    for (name, x0, x1, drain, gate), after in zip(placed, placed[1:] + [None]):
+    for (name, x0, x1, drain, gate, base, length), after in zip(placed, placed[1:] + [None]):
         if after is not None and after[4] == gate and name != "dummy":
-            sheet.box(GATPOLY, x1, gate_low, after[1], gate_high)
-        sheet.box(METAL1, x0, rail, x1, bottom + 0.23)
+            sheet.box(GATPOLY, x1, base + 0.34, after[1], base + length + 0.34)
+        sheet.box(METAL1, x0, rail, x1, base + 0.23)
         if drain != "VSS":
             centre = (x0 + x1) / 2
             sheet.box(METAL1, centre - 0.145, top - 0.26, centre + 0.145, top - 0.05)
@@ -703,11 +706,11 @@ def mirror(sheet, x, top):
     # GATE CONTACTS
     # the diodes and the dummies are contacted beside their fingers, the split mirror's gate
     # between M20a and M20b
-    for name, x0, x1, drain, gate in placed:
+    for name, x0, x1, drain, gate, base, length in placed:
         if gate == drain or name == "dummy":
             outer = name == "dummy" and x0 > x + 10
             edge, side = (x1, 1) if outer else (x0, -1)
-            sheet.box(GATPOLY, edge, gate_low, edge + side * 0.37, gate_high)
+            sheet.box(GATPOLY, edge, base + 0.34, edge + side * 0.37, base + length + 0.34)
             sheet.box(CONT, edge + side * 0.14, middle - 0.08, edge + side * 0.30, middle + 0.08)
             if name == "dummy":
                 sheet.box(METAL1, edge, rail, edge + side * 0.35, top)

@@ -69,3 +69,11 @@ in the study does that at 0.1 V, where the P pair drives alone and the mirror ca
 current (2 uA), and the mirror's speed, which the 30 pF overshoot needs, costs its matching
 (runs/mirror_units.csv). None of the attempts was drawn (notes/light-load-redesign.md), so the
 rows at the rails stay open with the drawn buffer's figures above.
+
+## After the mirror was shortened
+
+The bottom mirror went from L = 10 um to 8 um at the same W/L to remove a limit cycle into 30 pF
+(notes/handover-limit-cycle.md). Its matching is about 1.25 times worse, and the spread at
+slow_cold rose to 0.293, 0.174 and 0.260 in 30 samples and 0.276, 0.170 and 0.279 in 300 samples
+(3.6 sigma at the rails). At slow_hot the rail rows, 0.199 and 0.186 before, are now 0.223 and
+0.200 and miss with the rest of their rows. The mid-scale row holds at every corner.
