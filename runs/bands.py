@@ -10,7 +10,7 @@ from measure.waveform import WaveformError, load
 
 CONFIG = ROOT / "runs" / "bands.toml"
 WORK = ROOT / "build" / "bands"
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold", "fast_cold_low"]
 BANDS = {"bands_p": ("p", p_band_levels), "bands_n": ("n", n_band_levels)}  # slower deck first
 LEVEL_TOLERANCE = 0.5e-3
 PRINTED_TOLERANCE = 2e-3  # mV, the record's rounding
