@@ -347,6 +347,18 @@ def from_grid(values, results, target, name="parameter", floor=False, scale="log
                    f"({', '.join(finite) or 'no grid point measured'})")
 
 
+def least_miss(values, misses, name="parameter"):
+    """The grid value whose model run misses the transistors least; runs that could not be
+    measured carry a miss of inf or nan and are passed over."""
+    values, misses = np.asarray(values, dtype=float), np.asarray(misses, dtype=float)
+    if len(values) < 2 or len(values) != len(misses):
+        raise FitError(f"{name} grid needs two or more points with a miss each")
+    finite = np.isfinite(misses)
+    if not finite.any():
+        raise FitError(f"{name}: no grid point was measured")
+    return float(values[finite][int(np.argmin(misses[finite]))])
+
+
 # AGREEMENT
 
 def agreement(model: dict, transistors: dict) -> float:

@@ -290,3 +290,20 @@ def test_agreement_is_the_worse_edge(model, worst):
 def test_agreement_without_a_shared_edge_is_refused():
     with pytest.raises(fit.FitError, match="no edge"):
         fit.agreement({"t_rise_us": 2.0}, {"t_fall_us": 2.0})
+
+
+@pytest.mark.parametrize("misses, best", [([9.0, 4.0, 12.0], 1.5), ([4.0, 9.0, 12.0], 1.0),
+                                          ([12.0, 9.0, 4.0], 2.0)])
+def test_least_miss_takes_the_smallest_in_any_order(misses, best):
+    assert fit.least_miss([1.0, 1.5, 2.0], misses) == best
+
+
+def test_least_miss_passes_over_unmeasured_points():
+    assert fit.least_miss([1.0, 1.5, 2.0], [math.inf, 7.0, math.nan]) == 1.5
+
+
+@pytest.mark.parametrize("values, misses", [([1.0, 1.5], [math.inf, math.nan]),
+                                            ([1.0, 1.5], [3.0]), ([1.0], [3.0])])
+def test_least_miss_without_a_measured_grid_is_refused(values, misses):
+    with pytest.raises(fit.FitError):
+        fit.least_miss(values, misses)

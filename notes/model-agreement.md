@@ -106,3 +106,29 @@ tt, slow_cold, slow_hot and fast_hot.
 - Into 30 pF the model does not settle like the transistors (81 to 324%): after an overshoot
   both model gates stay partly on and the output creeps for microseconds. The model is not
   meant for light loads.
+
+## The slow_hot margin rested on three rest offsets
+
+### What failed
+
+With the bottom mirror at L = 8 um the transistors' 600 pF edges moved by under 0.02 us, but the
+model's agreement at slow_hot went from 14.7% to 24.1%: its fall settled in 2.45 us against
+3.23 us. Any mirror from L = 7 um to 8.5 um gave 21 to 24%.
+
+### Cause
+
+The fall's final approach is the most sensitive part of the model to its edge h, and h is half
+the distance between two rest offsets at each of three levels. Those offsets depend on how the
+output lands, and at slow_hot the three levels gave 2.98 mV before the change and 2.28 mV after.
+Averaged over twelve levels both circuits rest at about 2.5 mV, where the model misses by 22 to
+24%, so the old figure was one favourable draw of three. At 2.5 mV the model's tail runs at about
+0.34 us, where the transistors' runs at RC CL / (1 + m).
+
+### Fix
+
+The slope factor n, which sets how hard a small error pulls a gate, is no longer fixed at 1.3.
+The bench fits it per corner on a grid from 1 to 3 so that the model's full-swing settling into
+1000 pF agrees best with the transistors', and 600 pF stays unseen. On the old circuit this
+gives 7.2, 3.5, 9.3 and 11.3% at tt, slow_cold, slow_hot and fast_hot, on the new one the
+figures of doc/datasheet.md. n sits at the grid's floor at slow_hot and fast_hot; a floor of
+0.4 moved fast_hot to 16%, so the floor stays at the slope factor's physical least.
