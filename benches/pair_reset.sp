@@ -54,7 +54,7 @@ ceven col_even 0 {cload}
 .options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .control
 save v(xdut.outp) v(xdut.outn) v(col_odd) v(col_even) i(vdd) i(vddc)
-tran 10n 37.1u 0 20n
+tran 10n 37.1u 0 15n
 
 * 15 us to 25 us after the DAC step
 meas tran ring_positive pp v(xdut.outp) from=27.1u to=37.1u

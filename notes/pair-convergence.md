@@ -58,3 +58,11 @@ The pair bench now takes a 10 ns maximum step and the power-up bench 15 ns. Both
 every corner and state, and the pair bench's column errors (4.83, 4.53, 6.05 and 4.78 mV) are
 those of the drawing before the redraw. The stops still move with the step limit, so this
 remains a workaround.
+
+## With the mirror at L = 8 um
+
+The shorter mirror (notes/handover-limit-cycle.md) changed the extracted buffer again, and the
+whole signoff run stopped pair_reset at slow_cold ("trouble with node irefp", 10.6 us) at a
+20 ns maximum step. At 15 ns it ran through at all four corners (`signoff sim
+signoff/wisp_column.toml pair_reset`), with ringing of 0.44 to 1.51 mV and 8.3 to 10.2 uA, and
+the bench now takes 15 ns. The other pair benches ran through at their own steps.
