@@ -143,12 +143,13 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
      - Below about 15 pF the loop oscillates (1 pF swings rail to rail at 8.5 MHz at tt), and the
        polarity pair leaves each buffer on about 1 pF during its dead time.
      - blocks the pair
-     - The minimum stable load is 30 pF on the extracted layout: 20 pF holds a limit cycle
-       on the hand-over levels at tt, slow_hot and fast_hot, and 30 pF fails at ff and -20 C.
+     - The minimum stable load is 30 pF on the extracted layout, where no crossing of supply
+       and temperature holds a cycle; 20 pF still cycles on the hand-over levels at tt.
        A park input EN was added:
        low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
        and the parked supply falls to 4.6 uA.
-     - runs/stable_load.csv (make loads); park_hold, park_iq and park_settle at every corner;
+     - runs/stable_load.csv (make loads), runs/crossings_track.csv and runs/bands.csv (make
+       crossings, make bands); park_hold, park_iq and park_settle at every corner;
        the pair's pair_dead_swing and pair_dead_charge; make switch (record not committed)
    * - F2
      - Input fingers of 0.25 um, under the kit generator's 0.30 um, and a mismatch model that
@@ -283,3 +284,9 @@ benches and on that plan.
      - costs trust
      - Narrowed to what the runs show.
      - runs/stable_load.csv; runs/crossings_track.csv
+   * - H1
+     - Into 30 pF the drawn buffer held a 0.9 V limit cycle at the P hand-over at ff
+       and -20 C.
+     - blocks
+     - Mirror M19/M20 at L = 8 um, the model's slope factor fitted.
+     - runs/crossings_track.csv; runs/bands.csv

@@ -129,52 +129,58 @@ the decode half on (notes/shifter-floating-output.md).
 | VDD, VSS | 3.0 to 3.6 V | supply, -20 to 85 C |
 | IREF | 1 uA into the pin, fed from VDD | bias; counted in the quiescent current |
 | VIN | 0 V to VDD | DAC tap |
-| VOUT | 0.05 V to VDD - 0.05 V | column, 30 pF to 1000 pF; 30 pF holds a limit cycle at ff and -20 C (runs/crossings_track.csv) |
+| VOUT | 0.05 V to VDD - 0.05 V | column, 30 pF to 1000 pF |
 | EN | 3.3 V logic, high to operate | low parks the buffer: both output stages off, VOUT floating, input tails open |
 
 ## Results
 
 Every row at every corner, with the view each figure comes from and the run that made it, is in
 doc/datasheet.md, with the main curves. In 300 mismatch samples at slow_cold the comparator
-window's spread is 0.244, 0.161 and 0.264 at 0.1 V, VDD/2 and VDD - 0.1 V, so the window stays
-open at the rails by 3.8 to 4.1 sigma (notes/window-spread.md). The nominal window is 9.7, 10.1
-and 10.4 mV at tt and 8.7, 8.9 and 9.2 mV at slow_cold.
+window's spread is 0.276, 0.170 and 0.279 at 0.1 V, VDD/2 and VDD - 0.1 V, so the window stays
+open at the rails by 3.6 sigma (`signoff sim signoff/wisp_column.toml comparator --corner
+slow_cold --samples 300`, notes/window-spread.md). The nominal window is 9.7, 10.1 and 10.4 mV at
+tt and 8.7, 8.9 and 9.2 mV at slow_cold.
 
 The minimum stable load, each 30 pF step with its peak and drift and the gate nodes behind it
-(`make loads` at commit f13c7aa), and the crossings of the operating range (commit feb05c2) are
-recorded outside CI in runs/ (see below), on the extracted layout but for the currents on the
-gate nodes, which are read on the schematic. The per-step figures and what they show are in
-notes/light-load-overshoot.md. The light-load redesign's three recorded attempts, which meet the
-30 pF row on the bare schematic but not with the drawing's wiring, are compared in
-runs/redesign_study.csv (`make study` at commit 1b247fd) and discussed in
-notes/light-load-redesign.md. The drawn buffer is unchanged by them.
-At the crossings (fast_cold, fast_hot at 3.0 V, ss with bcs passives, ff with wcs passives, and
-slow_cold) every row of line, steps and park is met but the 30 pF overshoot, 43.6 to 70.7 %.
+(`make loads`), and the crossings of the operating range (`make crossings`) are recorded outside
+CI in runs/ (see below), on the extracted layout but for the currents on the gate nodes, which
+are read on the schematic. The per-step figures of the buffer before its mirror was shortened,
+and what they show, are in notes/light-load-overshoot.md. The light-load redesign's three
+recorded attempts, which meet the 30 pF row on the bare schematic but not with the drawing's
+wiring, are compared in runs/redesign_study.csv (`make study` at commit 1b247fd) and discussed in
+notes/light-load-redesign.md. None of them was drawn. At the crossings (fast_cold, fast_hot at
+3.0 V, ss with bcs passives, ff with wcs passives, slow_cold and slow_cold at 3.6 V) every row of
+line, steps, park, pair_control and pair_reset is met but the 30 pF overshoot, 34.4 to 63.9 %
+(runs/crossings.csv, digest 8a234a415701).
 
-Both hand-over bands, where limit cycles were met before, are tracked in 10 mV stairs of 6 us
-into 30 pF at the four signed-off corners on the extracted layout (`make bands`, digest
-9be210d6487a). The N band runs from 0.40 V to 1.00 V and the P band from VDD - 1.40 V to
-VDD - 0.60 V, up and back down. No stair holds more than 0.45 mV peak-to-peak over its last
-microsecond (fast_hot, 2.20 V), so neither band cycles at those four corners. They are not the
-only ones: into 30 pF the P band holds a limit cycle at ff and -20 C, 156 mV of tracking error
-at 3.6 V and 169 mV at 3.0 V (runs/crossings_track.csv). The worst settled error at the four
-corners is 3.32 mV (slow_hot, 0.99 V on the way down).
+The tracking staircase into 30 pF settles within 2.5 to 5.0 mV at every crossing of 3.0 and
+3.6 V, -20 and 85 C and tt, ss and ff devices, passives following the transistors
+(runs/crossings_track.csv, digest 3889ce3878dc). Both hand-over bands, where limit cycles were
+met before, are tracked in 10 mV stairs of 6 us into 30 pF at the four signed-off corners and at
+ff and -20 C at both supplies, on the extracted layout (`make bands`, digest 8f606f9d9cb3). The
+N band runs from 0.40 V to 1.00 V and the P band from VDD - 1.40 V to VDD - 0.60 V, up and back
+down. No stair holds more than 0.44 mV peak-to-peak over its last microsecond (fast_hot,
+2.20 V), so neither band cycles. The worst settled error is 3.51 mV (slow_hot, 0.99 V on the way
+down). At the shorter mirror's length the loop is still lightly damped: 25 pF at ff and -20 C
+and 20 pF at tt cycle on the P band (notes/handover-limit-cycle.md).
 
 | corner | worst error, mV | at | worst peak-to-peak, mV | at |
 |---|---|---|---|---|
-| tt | +2.24 | 0.40 V up | 0.025 | 0.40 V up |
-| slow_cold | +2.56 | 0.40 V up | below 0.001 | |
-| slow_hot | +3.32 | 0.99 V down | 0.073 | 0.40 V up |
-| fast_hot | -2.63 | 2.64 V down | 0.45 | 2.20 V up |
+| tt | +1.90 | 0.99 V down | 0.023 | 0.40 V up |
+| slow_cold | +2.10 | 0.40 V up | below 0.001 | |
+| slow_hot | +3.51 | 0.99 V down | 0.068 | 0.40 V up |
+| fast_hot | -2.71 | 2.62 V up | 0.44 | 2.20 V down |
+| ff, 3.6 V, -20 C | +2.45 | 0.40 V up | 0.014 | 0.40 V up |
+| ff, 3.0 V, -20 C | +2.49 | 0.40 V up | 0.014 | 0.40 V up |
 
 The supply current over the iq staircase at tt, split by branch on the schematic
-(`make branch_current`, digest 1c780fca8ffd), is 5.65 to 5.91 uA. M10 is the largest branch at
+(`make branch_current`, digest 793d47b0f8c5), is 5.65 to 5.91 uA. M10 is the largest branch at
 1.72 to 1.93 uA, except below 0.5 V on the way up and at 0 V, where the mirror input M19 carries
 up to 1.98 uA. M10s takes a quarter of the P tail at 2.4 V, two thirds at 2.5 V and all of it
 from 2.8 V up. M12a, the fold source on GP's side, carries 0.47 to 0.49 uA after each step up and
 0.38 to 0.46 uA after each step down, which is nearly all of the 0.05 to 0.12 uA between the two
 directions. The branches drawn from VDD add up to the supply current within 1.3 nA. Those sunk
-into VSS leave up to 10.3 nA. We read that as the current still flowing into the column at the
+into VSS leave up to 10.9 nA. We read that as the current still flowing into the column at the
 end of a stair and about 3 nA of drain leakage, which the channel currents leave out, but that
 split was not measured.
 
@@ -205,38 +211,43 @@ and back from the DAC tap, which the fit never sees.
 | h, vos | deadband half-width and centre | settled staircase into 30 pF, each level approached from both sides |
 | ton | full gate swing at full pull | 20 mV steps into 30 pF, mean time to half the output's move |
 | tw_src, tw_snk | window recovery | charge passed from rail to rail after the 1000 pF slews |
+| n | comparator slope factor, how hard a small error pulls a gate | full-swing settling into 1000 pF, a grid from 1 to 3 |
 
-The slope factor n = 1.3, the return to rest of a gate below threshold (0.3), the triode floor
-(0.02 of vdsat) and 0.2 pF on VOUT1 are fixed. The edge h is the staircase's rest half-width
+The return to rest of a gate below threshold (0.3), the triode floor (0.02 of vdsat) and 0.2 pF
+on VOUT1 are fixed. The edge h is the staircase's rest half-width
 but at least 2 mV, because the comparators' open-loop window keeps both output stages off at
 rest where the closed-loop rest offsets coincide (fast_hot). The failures met on the way are in
 notes/model-agreement.md.
 
-The figures below come from the model bench at commit 7530031. The transistor figures are the
-extracted buffer's, all others the model's. Settling is to within 6 mV of the final value.
+The figures below come from the model bench in the CI run recorded in runs/ci_time.md. The
+transistor figures are the extracted buffer's, all others the model's. Settling is to within
+6 mV of the final value.
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| model.agree_pct, 600 pF, worse edge | 3.92 | 2.73 | 14.7 | 9.70 |
-| model.settle_rise_us / settle_fall_us, 600 pF | 2.16 / 1.84 | 2.49 / 2.10 | 3.14 / 2.73 | 1.94 / 1.76 |
-| model.transistor_rise_us / transistor_fall_us, 600 pF | 2.12 / 1.77 | 2.46 / 2.16 | 2.91 / 3.21 | 1.77 / 1.81 |
-| model.agree_1000p_pct | 23.2 | 0.69 | 5.90 | 26.8 |
-| model.agree_30p_pct | 324 | 138 | 248 | 81.5 |
+| model.agree_pct, 600 pF, worse edge | 11.1 | 2.33 | 14.6 | 11.2 |
+| model.settle_rise_us / settle_fall_us, 600 pF | 2.15 / 1.98 | 2.49 / 2.14 | 3.20 / 2.76 | 1.97 / 1.85 |
+| model.transistor_rise_us / transistor_fall_us, 600 pF | 2.12 / 1.78 | 2.47 / 2.19 | 2.92 / 3.23 | 1.77 / 1.82 |
+| model.agree_1000p_pct (n fitted on it) | 7.18 | 1.33 | 4.40 | 24.9 |
+| model.agree_30p_pct | 151 | 148 | 108 | 87.7 |
+| model.n | 1.4 | 1.3 | 1.0 | 1.0 |
 | model.rc_kohm | 9.60 | 9.34 | 12.9 | 9.78 |
 | model.m_src, model.m_snk | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
-| model.isrc_ma, model.isnk_ma | 0.238, 0.261 | 0.174, 0.210 | 0.149, 0.181 | 0.306, 0.310 |
-| model.vdsat_src_v, model.vdsat_snk_v | 1.20, 0.85 | 1.10, 0.67 | 1.13, 0.82 | 1.30, 1.06 |
+| model.isrc_ma, model.isnk_ma | 0.239, 0.261 | 0.174, 0.210 | 0.149, 0.181 | 0.306, 0.309 |
+| model.vdsat_src_v, model.vdsat_snk_v | 1.21, 0.85 | 1.10, 0.68 | 1.13, 0.82 | 1.31, 1.06 |
 | model.xth_src, model.xth_snk | 0.19, 0.19 | 0.25, 0.25 | 0.20, 0.22 | 0.13, 0.15 |
 | model.alpha_src, model.alpha_snk | 1.60, 1.45 | 1.55, 1.35 | 1.65, 1.50 | 1.70, 1.40 |
-| model.rest_mv (staircase) / model.h_mv | 1.66 / 2.00 | 2.11 / 2.11 | 2.97 / 2.97 | 0.03 / 2.00 |
-| model.vos_mv | 0.14 | -0.25 | -0.46 | -0.65 |
-| model.response_ns (transistors) / model.ton_ns | 200 / 213 | 214 / 203 | 249 / 165 | 176 / 208 |
-| model.cross_rise_pc / cross_fall_pc (transistors) | 88.4 / 24.5 | 43.4 / 6.6 | 23.6 / 4.3 | 176 / 60.2 |
-| model.tw_snk_us | 2.27 | 2.86 | 2.49 | 2.23 |
+| model.rest_mv (staircase) / model.h_mv | 2.67 / 2.67 | 2.25 / 2.25 | 2.22 / 2.22 | 0.01 / 2.00 |
+| model.vos_mv | 0.35 | 0.79 | -0.31 | -0.65 |
+| model.response_ns (transistors) / model.ton_ns | 181 / 169 | 218 / 205 | 245 / 177 | 168 / 190 |
+| model.cross_rise_pc / cross_fall_pc (transistors) | 87.4 / 23.0 | 42.6 / 6.0 | 23.0 / 4.0 | 175 / 57.9 |
+| model.tw_snk_us | 2.56 | 2.84 | 2.47 | 2.47 |
 
 After a fall the model's own comparators already pass more charge than the transistors, so
-tw_src stays at the 20 ns floor of its grid at every corner. The model agrees within 15% into
-600 pF only. Into 1000 pF it is within 27%, and into 30 pF it does not settle like the
+tw_src stays at the 20 ns floor of its grid at every corner. n sits at its floor of 1, the
+slope factor's physical least, at slow_hot and fast_hot, and slow_hot has 0.4 points of margin.
+The model agrees within 15% into 600 pF only. Into 1000 pF it is within 25%, and into 30 pF it
+does not settle like the
 transistors: after an overshoot both model gates stay partly on and the output creeps for
 microseconds. It is not meant for light loads. The bench takes about 30 s a corner.
 
@@ -270,7 +281,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make study` | the light-load redesign's attempts (runs/study/*.patch) beside today's buffer on the schematic, bare, with the drawing's wiring and with 12 fF on each gate node, and the mirror units alone, into runs/ |
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, and the tracking staircase into 30 pF at every crossing of supply and temperature with tt, ss and ff devices, into runs/ |
-| `make bands` | tracking through both hand-over bands in 10 mV stairs into 30 pF at every corner, extracted layout, into runs/bands.csv (about 7 minutes) |
+| `make bands` | tracking through both hand-over bands in 10 mV stairs into 30 pF at every corner and at ff and -20 C at both supplies, extracted layout, into runs/bands.csv (about 10 minutes) |
 | `make branch_current` | supply current by branch on every stair of the iq staircase at tt, schematic, into runs/branch_current.csv (about 10 s) |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
@@ -289,7 +300,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | runs/mirror_units.csv | `make study` (sizing/mirror.py) | ratio spread and bandwidth of the bottom mirror alone for units with and without rhigh degeneration, slow_cold |
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
 | runs/crossings_track.csv | `make crossings` | the tracking row into 30 pF at 3.0 V and 3.6 V, -20 C and 85 C, with tt, ss and ff devices and tt alone, extracted layout |
-| runs/bands.csv | `make bands` | settled error and peak-to-peak over the last 1 us of every 10 mV stair from 0.40 V to 1.00 V and from VDD - 1.40 V to VDD - 0.60 V, up and down, at every corner, extracted layout |
+| runs/bands.csv | `make bands` | settled error and peak-to-peak over the last 1 us of every 10 mV stair from 0.40 V to 1.00 V and from VDD - 1.40 V to VDD - 0.60 V, up and down, at every corner and at ff and -20 C at both supplies, extracted layout |
 | runs/branch_current.csv | `make branch_current` | current of each bias, tail, fold, mirror, clamp and output branch on every settled stair of the iq staircase at tt, with the supply current and what the VDD-side and VSS-side sums leave of it, schematic |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |
