@@ -27,8 +27,10 @@ changed the figures but not the picture.
 
 ## Every step
 
-Each 20 mV step into 30 pF on the extracted layout is recorded in runs/overshoot_steps.csv by
-`make loads` at commit f13c7aa (digest 2b7da7be4afd in the record's header). The overshoot is the
+Each 20 mV step into 30 pF on the extracted layout was recorded in runs/overshoot_steps.csv by
+`make loads` at commit f13c7aa (digest 2b7da7be4afd in that record's header), with the bottom
+mirror at L = 10 um. The figures of this section are that record's; the file now holds the
+buffer with the mirror at L = 8 um (notes/handover-limit-cycle.md). The overshoot is the
 excursion beyond the mean of the last 0.5 us of the 26 us plateau, in % of the step, as the row
 takes it. It is split in two:
 - peak: the same excursion within 2 us of the DAC edge, in mV;
