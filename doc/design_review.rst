@@ -177,7 +177,8 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        power-up run exists.
      - blocks iq across a panel
      - The window_spread rows run at every corner. Three recorded attempts brought slow_cold to
-       0.244, 0.161 and 0.264 in 300 samples; the rails stay open (notes/window-spread.md).
+       0.244, 0.161 and 0.264 in 300 samples, and the shorter mirror of H1 to 0.276, 0.170 and
+       0.279; the rails stay open (notes/window-spread.md).
        The clamps' leakage is measured (39 nA at fast_hot), the iq staircase goes up and down,
        and a power-up bench is a row at every corner.
      - window_spread rows; iq; powerup_level and powerup_iq

@@ -211,7 +211,7 @@ and back from the DAC tap, which the fit never sees.
 | h, vos | deadband half-width and centre | settled staircase into 30 pF, each level approached from both sides |
 | ton | full gate swing at full pull | 20 mV steps into 30 pF, mean time to half the output's move |
 | tw_src, tw_snk | window recovery | charge passed from rail to rail after the 1000 pF slews |
-| n | comparator slope factor, how hard a small error pulls a gate | full-swing settling into 1000 pF, a grid from 1 to 3 |
+| n | comparator slope factor, how hard a small error pulls a gate | full-swing settling into 1000 pF, a grid from 1 to 3, after ton and tw are fitted at n = 1.3 |
 
 The return to rest of a gate below threshold (0.3), the triode floor (0.02 of vdsat) and 0.2 pF
 on VOUT1 are fixed. The edge h is the staircase's rest half-width
