@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads study switch crossings bands branch_current times clean
+.PHONY: all tables decks layout logic model seq_bench seq_reset seq_flow rules plots demo test sweeps loads study switch crossings bands kicks branch_current times clean
 
 all: tables layout logic model
 
@@ -111,6 +111,11 @@ crossings:
 # recorded outside CI: tracking through both hand-over bands in 10 mV stairs at every corner
 bands:
 	$(PYTHON) runs/bands.py
+
+# recorded outside CI: steps from 0.1 V and VDD - 0.1 V onto both hand-over bands in 5 mV, into
+# 30 pF at a 1 ns step; KICKS_OPTIONS narrows the crossings and chunks (python3 runs/kicks.py -h)
+kicks:
+	$(PYTHON) runs/kicks.py $(KICKS_OPTIONS)
 
 # recorded outside CI: supply current by branch over the iq staircase at tt, on the schematic
 branch_current:

@@ -193,8 +193,8 @@ def parse(run, output):
         run.errors.append(("", f"unparsed: {line}"))
 
 
-def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+def run_all(jobs, parallel=PARALLEL):
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = [pool.submit(simulate, *job) for job in jobs]
         for future in futures:
             run = future.result()

@@ -102,6 +102,109 @@ def band_decks():
     }
 
 
+# LARGE STEPS ONTO THE HAND-OVER BANDS
+# Each level of a band is reached once from 0.1 V and once from VDD - 0.1 V, and held 30 us.
+# A deck holds KICK_LEVELS levels from its parameter up in KICK_STEP_MV steps, so the bands run
+# as chunks in parallel: far (V below VDD) for the P band, low (V) for the N band. The bands are
+# where the pair's share of its tail current falls from 90 % to 10 %, over every crossing of
+# supply and temperature with tt, ss and ff devices (schematic, dc sweep): the P pair hands over
+# between VDD - 1.025 V and VDD - 0.605 V, the N pair between 0.33 V and 0.815 V.
+KICK_STEP_MV = 5
+KICK_LEVELS = 10
+KICK_LAUNCH_US = 5
+KICK_HOLD_US = 30
+KICK_LAUNCH = ("0.1", "{vdd-0.1}")
+KICK_P_BAND = (1045, 600)  # mV below VDD, lowest level first
+KICK_N_BAND = (330, 825)  # mV
+
+
+def kick_chunks(band):
+    # the parameter of each deck run, in V: far for band p, low for band n
+    if band == "p":
+        far, near = KICK_P_BAND
+        starts = range(far, near - 1, -KICK_STEP_MV * KICK_LEVELS)
+    else:
+        low, high = KICK_N_BAND
+        starts = range(low, high + 1, KICK_STEP_MV * KICK_LEVELS)
+    return [start / 1000 for start in starts]
+
+
+def kick_levels(band, start, vdd):
+    # the levels of one deck run, in V
+    base = start if band == "n" else vdd - start
+    return [round(base + k * KICK_STEP_MV / 1000, 6) for k in range(KICK_LEVELS)]
+
+
+KICK_DECK = """{name}
+* written by runs/staircases.py
+.include netlist/wisp_column.sp
+.include benches/dac_tap.sp
+.param iref=1u
+.param {param}={default}
+
+* SUPPLY AND REFERENCE
+* IREF from a current source alone: a pin driven with no capacitance of its own is the stiffest
+* drive, where benches/iref_source.sp's 1 pF on the pin damps the bias lines.
+vdd vdd 0 {{vdd}}
+iref vdd iref {{iref}}
+
+* DAC STEPS
+* {about}
+vdac dac 0 pwl(0 {first}
+{steps})
+xtap dac vin 0 dac_tap
+
+* BUFFER AND COLUMN
+xdut vdd 0 iref vin vout vdd wisp_column
+cload vout 0 30p
+
+* A maximum step of 1 ns resolves a cycle of 6 MHz with about 170 points a period; coarser steps
+* can damp such a cycle numerically.
+.options method=trap
+
+.control
+save v(dac) v(vout)
+tran 1n {stop:g}u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(dac) v(vout)
+.endc
+.end
+"""
+
+
+def kick_deck(name, param, default, level, about):
+    launch_low, launch_high = KICK_LAUNCH
+    points, now = [], KICK_LAUNCH_US
+    previous = launch_low
+    for k in range(KICK_LEVELS):
+        for launch in (launch_low, launch_high):
+            if launch != previous:
+                points.append(f"+ {now:g}u {previous} {now + EDGE_US:g}u {launch}")
+                now += KICK_LAUNCH_US
+            points.append(f"+ {now:g}u {launch} {now + EDGE_US:g}u {level(k)}")
+            now += KICK_HOLD_US
+            previous = level(k)
+    return KICK_DECK.format(name=name, param=param, default=default, about=about, first=launch_low,
+                            steps="\n".join(points), stop=now)
+
+
+def kick_decks():
+    far, near = KICK_P_BAND
+    low, high = KICK_N_BAND
+    span = KICK_STEP_MV * (KICK_LEVELS - 1) / 1000
+    step = KICK_STEP_MV / 1000
+    about = (f"{KICK_LEVELS} levels in {KICK_STEP_MV} mV, each from 0.1 V and then from VDD - 0.1 V: "
+             f"{KICK_LAUNCH_US} us at the launch level, {KICK_HOLD_US} us at the level")
+    return {
+        "kicks_p": kick_deck("kicks_p", "far", kick_chunks("p")[0], lambda k: f"{{vdd-far+{k * step:.3f}}}",
+                             f"VDD - far up to VDD - far + {span:.3f} V, {about}; the band runs from "
+                             f"VDD - {far / 1000:.3f} V to VDD - {near / 1000:.3f} V"),
+        "kicks_n": kick_deck("kicks_n", "low", kick_chunks("n")[0], lambda k: f"{{low+{k * step:.3f}}}",
+                             f"low up to low + {span:.3f} V, {about}; the band runs from "
+                             f"{low / 1000:.3f} V to {high / 1000:.3f} V"),
+    }
+
 # BRANCH CURRENTS OVER THE IQ STAIRCASE
 # Device currents by name, schematic only. Every device is one instance of the kit's subcircuit,
 # whose PSP model reports ids positive in normal conduction for both polarities.
@@ -173,7 +276,7 @@ wrdata branch_current.txt v(dac) i(vdd) {' '.join(columns)}
 
 
 def decks():
-    return {**band_decks(), "branch_current": branch_deck()}
+    return {**band_decks(), **kick_decks(), "branch_current": branch_deck()}
 
 
 if __name__ == "__main__":
