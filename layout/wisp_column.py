@@ -670,14 +670,14 @@ def nband(sheet, x, top, cascode_x):
 # MIRROR BLOCK
 # The long devices stand upright, so the N reference, its copies and the split mirror share
 # one gate line each across their fingers. Sources are at the bottom, drains on top. The split
-# mirror's L = 8 um fingers keep the block's drain line and stand 2 um higher, their sources
+# mirror's L = 7 um fingers keep the block's drain line and stand 3 um higher, their sources
 # reaching down to the rail in Metal1.
 BLOCK_L = 10
 MIRROR = [("M1", 4, "IREF", "IREF", 0.25, 10), ("M2", 2, "VBP", "IREF", 0.25, 10),
           ("M4", 1, "VCP", "IREF", 0.73, 10), ("M4n", 0.3, "VCN", "VCN", 0.73, 10),
-          ("dummy", 1, "VSS", "VSS", 0.54, 10), ("M19", 0.8, "FP1", "X", 0.5, 8),
-          ("M20a", 0.8, "FP2A", "X", 0.64, 8), ("M20b", 0.8, "FP2B", "X", 0.5, 8),
-          ("M19", 0.8, "FP1", "X", 0.74, 8), ("dummy", 1, "VSS", "VSS", 0.0, 10)]
+          ("dummy", 1, "VSS", "VSS", 0.54, 10), ("M19", 0.7, "FP1", "X", 0.5, 7),
+          ("M20a", 0.7, "FP2A", "X", 0.64, 7), ("M20b", 0.7, "FP2B", "X", 0.5, 7),
+          ("M19", 0.7, "FP1", "X", 0.74, 7), ("dummy", 1, "VSS", "VSS", 0.0, 10)]
 
 
 def mirror(sheet, x, top):

@@ -23,7 +23,7 @@ SMALL = 0.02
 LOADS = {"30p": 30e-12, "600p": 600e-12, "1000p": 1000e-12}
 LAG_GRID = np.geomspace(5e-9, 2e-6, 14)
 WINDOW_GRID = np.geomspace(20e-9, 20e-6, 13)
-SLOPE_GRID = np.linspace(1.0, 3.0, 21)
+SLOPE_GRID = np.linspace(1.0, 3.0, 11)
 
 # The comparators' open-loop window keeps both output stages off at rest, also where the
 # closed-loop rest offsets of the two approaches coincide, so the model's edge stays at 2 mV
@@ -266,20 +266,22 @@ def recovery(runner, parameters, plateau, cross):
 
 
 def slope(runner, parameters, plateau, transistors):
-    """The comparator slope factor whose model settles like the transistors into 1000 pF: the
-    grid point with the least worse-edge disagreement."""
+    """The slope factors of the source and the sink comparator whose model settles like the
+    transistors into 1000 pF: the pair on the grid with the least worse-edge disagreement."""
     swing = full_swing(runner.vdd, plateau)
-    cases = [(f"slope{index}", {**parameters, "n": value}, swing, LOADS["1000p"])
-             for index, value in enumerate(SLOPE_GRID)]
+    pairs = [(source, sink) for source in SLOPE_GRID for sink in SLOPE_GRID]
+    cases = [(f"slope{index}", {**parameters, "n_src": source, "n_snk": sink}, swing, LOADS["1000p"])
+             for index, (source, sink) in enumerate(pairs)]
     grid = runner.run("slope_grid", runner.model_deck("slope_grid", cases))
     misses = []
-    for index in range(len(SLOPE_GRID)):
+    for index in range(len(pairs)):
         try:
             misses.append(fit.agreement(swing_times(grid, f"v(dac_slope{index})",
                                                     f"v(vout_slope{index})"), transistors))
         except (fit.FitError, WaveformError):
             misses.append(math.inf)
-    return fit.least_miss(SLOPE_GRID, misses, "slope factor")
+    best = int(fit.least_miss(range(len(pairs)), misses, "slope factors"))
+    return pairs[best]
 
 
 # THE BENCH
@@ -330,7 +332,7 @@ def fitted(runner, netlist_text):
                   "isnk": isnk, "vdsat_src": vdsat_src, "vdsat_snk": vdsat_snk,
                   "xth_src": xth_src, "xth_snk": xth_snk, "alpha_src": alpha_src,
                   "alpha_snk": alpha_snk, "h": max(rest, MIN_EDGE), "vos": vos, "ton": 100e-9,
-                  "tw_src": 1e-6, "tw_snk": 1e-6, "n": 1.3}
+                  "tw_src": 1e-6, "tw_snk": 1e-6, "n_src": 1.3, "n_snk": 1.3}
 
     # gate lag from the 20 mV steps, then window recovery from the cross-conduction
     time, source, output = record(records["small"], ["v(dac)", "v(vout)"])
@@ -339,8 +341,8 @@ def fitted(runner, netlist_text):
     parameters.update(recovery(runner, parameters, plateaus["1000p"], cross))
 
     # the final approach's pace from the 1000 pF edges; 600 pF stays unseen
-    parameters["n"] = slope(runner, parameters, plateaus["1000p"],
-                            swing_times(records["swing_1000p"]))
+    parameters["n_src"], parameters["n_snk"] = slope(runner, parameters, plateaus["1000p"],
+                                                     swing_times(records["swing_1000p"]))
 
     measured = {"rest": rest, "response": response, "cross_rise": cross[True],
                 "cross_fall": cross[False]}
@@ -391,7 +393,8 @@ def figures(parameters, measured, results) -> dict:
         "cross_fall_pc": measured["cross_fall"] * 1e12,
         "tw_src_us": parameters["tw_src"] * 1e6,
         "tw_snk_us": parameters["tw_snk"] * 1e6,
-        "n": parameters["n"],
+        "n_src": parameters["n_src"],
+        "n_snk": parameters["n_snk"],
     }
 
 

@@ -27,7 +27,8 @@ module wc_model(VDD, VSS, VIN, VOUT);
     parameter real tw_snk = 1e-6 from (0:inf);      // s, window recovery after a source slew
 
     // FIXED
-    parameter real n = 1.3 from [1:inf);            // comparator slope factor
+    parameter real n_src = 1.3 from [1:inf);        // slope factor of the source comparator
+    parameter real n_snk = 1.3 from [1:inf);        // slope factor of the sink comparator
     parameter real krest = 0.3 from [0:inf);        // return to rest of a gate below threshold
     parameter real vfloor = 0.02 from (0:inf);      // triode voltage floor, share of vdsat
     parameter real c1 = 0.2e-12 from [0:inf);       // F, drains, resistor and inputs on VOUT1
@@ -38,7 +39,7 @@ module wc_model(VDD, VSS, VIN, VOUT);
     localparam real gs = 1e-6;
     localparam real gleak = 1e-9;
 
-    real error, vlin, pull_p, pull_n, gate_p, gate_n, over_p, over_n, drive_p, drive_n;
+    real error, pull_p, pull_n, gate_p, gate_n, over_p, over_n, drive_p, drive_n;
     real sat_p, sat_n;
 
     // smooth max(value, 0)
@@ -71,9 +72,8 @@ module wc_model(VDD, VSS, VIN, VOUT);
     analog begin
         // DEADBAND
         error = V(VIN) + vos - V(VOUT1);
-        vlin = 2 * n * $vt;
-        pull_p = tanh((error - h) / vlin);
-        pull_n = tanh((-error - h) / vlin);
+        pull_p = tanh((error - h) / (2 * n_src * $vt));
+        pull_n = tanh((-error - h) / (2 * n_snk * $vt));
 
         // GATE SWING
         // Each gate is pulled on or off by its comparator, faster the further the error lies

@@ -17,14 +17,14 @@ xm17 GP VCN FP2A VSS sg13_hv_nmos w=6u l=0.5u ng=2     ; same W/L as M16, small 
 xm18 GN VCN FP2B VSS sg13_hv_nmos w=6u l=0.5u ng=2     ; same W/L as M16, small for GN
 
 * N MIRROR
-* gm/ID 5 at L = 8 um, about 2% between M20a and M20b by the kit's mismatch parameters. The
+* gm/ID 5 at L = 7 um, about 2.3% between M20a and M20b by the kit's mismatch parameters. The
 * mirror carries half of the loop's signal, and its gate X is the slowest node inside the loop:
-* at L = 10 um the P pair's hand-over held a 0.9 V limit cycle into 30 pF at ff and -20 C
-* (notes/handover-limit-cycle.md). A shorter mirror costs its matching, the largest share of
-* the window's spread at 0.1 V, so it is no shorter than that cycle needs.
-xm19 FP1 X VSS VSS sg13_hv_nmos w=1.6u l=8u ng=2       ; 1.7 uA at rest, gm/ID 5
-xm20a FP2A X VSS VSS sg13_hv_nmos w=0.8u l=8u ng=1     ; half of M19
-xm20b FP2B X VSS VSS sg13_hv_nmos w=0.8u l=8u ng=1     ; half of M19
+* at L = 8 um a step of 0.2 V or more onto the P pair's hand-over still threw the loop into a
+* 0.3 V limit cycle into 30 pF at ff, -20 C and 3.0 V (notes/handover-limit-cycle.md). A shorter
+* mirror costs its matching, the largest share of the window's spread at 0.1 V.
+xm19 FP1 X VSS VSS sg13_hv_nmos w=1.4u l=7u ng=2       ; 1.7 uA at rest, gm/ID 5
+xm20a FP2A X VSS VSS sg13_hv_nmos w=0.7u l=7u ng=1     ; half of M19
+xm20b FP2B X VSS VSS sg13_hv_nmos w=0.7u l=7u ng=1     ; half of M19
 
 * FOLD NODE CLAMPS
 * The P pair can push up to 1.1 uA into FP2A or FP2B while M20a may sink as little as 0.3 uA.

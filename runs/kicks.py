@@ -1,6 +1,6 @@
 import argparse
 
-from light_load import ROOT, record_file, rounded, run_all, snapshot, views, write_csv
+from light_load import ROOT, configuration, record_file, rounded, run_all, snapshot, views, write_csv
 from staircases import (KICK_HOLD_US, KICK_LAUNCH_US, KICK_LEVELS, KICK_N_BAND, KICK_P_BAND, KICK_STEP_MV,
                         kick_chunks, kick_decks, kick_levels)
 
@@ -13,7 +13,7 @@ WORK = ROOT / "build" / "kicks"
 CROSSINGS = ["fast_cold_low", "fast_cold", "typ_cold_low", "typ_cold_high", "fast_hot_low", "fast_hot",
              "tt", "typ_hot_low", "typ_hot_high", "slow_cold", "slow_cold_high", "slow_hot", "slow_hot_high"]
 BANDS = {"kicks_p": ("p", "far"), "kicks_n": ("n", "low")}
-PARALLEL = 8  # one ngspice thread a run; the chunks are independent
+PARALLEL = 4  # runs at once by default, one ngspice thread each
 LEVEL_TOLERANCE = 0.5e-3
 PRINTED_TOLERANCE = 2e-3  # mV, the record's rounding
 NAMES = ["crossing", "band", "chunk", "level_v", "launch_v", "err_mv", "pp_mv", "error"]
@@ -51,12 +51,16 @@ def main():
     parser.add_argument("--benches", nargs="+", choices=list(BANDS), default=list(BANDS))
     parser.add_argument("--chunks", nargs="+", type=float,
                         help="run only these deck parameters (far for kicks_p, low for kicks_n), in V")
+    parser.add_argument("--runs", nargs="+", metavar="CROSSING:BENCH:VALUE",
+                        help="run exactly these, each a crossing, a bench and its deck parameter in V, "
+                             "instead of every selected chunk at every selected crossing")
     parser.add_argument("--out", default=str(ROOT / "runs" / "kicks.csv"))
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help="runs at once (default %(default)s)")
     args = parser.parse_args()
     fresh_decks()
 
-    tree = WORK / "tree"
-    project, label = snapshot(CONFIG, tree)
+    # everything is checked before the snapshot, which replaces the copy that running jobs use
+    project = configuration(CONFIG)
     config_name = CONFIG.relative_to(ROOT)
     unknown = [corner for corner in args.crossings if corner not in project["corner"]]
     if unknown:
@@ -75,15 +79,33 @@ def main():
     chunks = {bench: [value for value in kick_chunks(BANDS[bench][0])
                       if args.chunks is None or any(abs(value - wanted) < 1e-9 for wanted in args.chunks)]
               for bench in args.benches}
-    config = tree / config_name
     keys = [(corner, bench, chunk) for corner in args.crossings for bench in args.benches
             for chunk in chunks[bench]]
+    if args.runs:
+        keys = []
+        for text in args.runs:
+            corner, _, rest = text.partition(":")
+            bench, _, value = rest.partition(":")
+            try:
+                wanted = float(value)
+            except ValueError:
+                raise SystemExit(f"kicks: --runs {text}: no deck parameter") from None
+            known = [chunk for chunk in kick_chunks(BANDS[bench][0]) if abs(chunk - wanted) < 1e-9] \
+                if bench in BANDS else []
+            if corner not in project["corner"] or not known:
+                raise SystemExit(f"kicks: --runs {text}: no such crossing, bench or chunk")
+            keys.append((corner, bench, known[0]))
+        args.crossings = list(dict.fromkeys(corner for corner, _, _ in keys))
+        args.benches = list(dict.fromkeys(bench for _, bench, _ in keys))
     if not keys:
         raise SystemExit("kicks: no chunk of any band selected")
+    tree = WORK / "tree"
+    project, label = snapshot(CONFIG, tree)
+    config = tree / config_name
     folders = {key: WORK / f"{key[1]}_{key[0]}_{key[2]:.3f}" for key in keys}
     jobs = [(tree, config, bench, corner, folders[(corner, bench, chunk)],
              ["--at", f"{BANDS[bench][1]}={chunk:g}"]) for corner, bench, chunk in keys]
-    runs = dict(zip(keys, run_all(jobs, PARALLEL)))
+    runs = dict(zip(keys, run_all(jobs, args.parallel)))
 
     # RECORD
     rows = []
@@ -104,12 +126,18 @@ def main():
 
     far, near = KICK_P_BAND
     low, high = KICK_N_BAND
+    chunks = {bench: sorted({chunk for _, known, chunk in keys if known == bench}, reverse=bench == "kicks_p")
+              for bench in args.benches}
     ran = "; ".join(f"{bench} at {', '.join(f'{chunk:g}' for chunk in chunks[bench])}" for bench in args.benches)
+    picked = ([f"only these runs (crossing, bench, deck parameter): "
+               f"{', '.join(f'{corner} {bench} {chunk:g}' for corner, bench, chunk in keys)}"]
+              if args.runs else [])
     write_csv(args.out,
               [f"written by runs/kicks.py (make kicks) from signoff sim kicks_p and kicks_n, {config_name} "
-               f"(includes signoff/wisp_column.toml), on the {views(runs.values())}; copy of netlist, "
-               f"benches, measure, layout and the decks at digest {label}",
-               f"crossings run: {', '.join(args.crossings)}; deck parameters run: {ran}",
+               f"(includes signoff/wisp_column.toml), on the {views(runs.values())}, which every run's "
+               f"cells.spice names as wisp_column extracted by Magic; copy of netlist, benches, measure, "
+               f"layout and the decks at digest {label}",
+               f"crossings run: {', '.join(args.crossings)}; deck parameters run: {ran}", *picked,
                f"into 30 pF, IREF from a current source alone, trapezoidal at a maximum step of 1 ns: each "
                f"level reached from 0.1 V and from VDD - 0.1 V ({KICK_LAUNCH_US} us there) and held "
                f"{KICK_HOLD_US} us; {KICK_LEVELS} levels in {KICK_STEP_MV} mV a run; band p from VDD - "

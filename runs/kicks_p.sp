@@ -6,8 +6,8 @@ kicks_p
 .param far=1.045
 
 * SUPPLY AND REFERENCE
-* IREF from a current source alone: a pin driven with no capacitance of its own is the stiffest
-* drive, where benches/iref_source.sp's 1 pF on the pin damps the bias lines.
+* IREF from a current source alone. The 30 pF cycle at the P hand-over was first reached this
+* way; with benches/iref_source.sp on the pin the same steps happened to rest.
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 

@@ -31,7 +31,7 @@ GATE_AT = 2e-6
 SUPPLY_RATIO = (1.5, 3.0)  # initial supply at 2 uA over 1 uA, above 2 where the outputs conduct at rest
 REFERENCE_TOLERANCE = 0.1
 OVERSHOOT_MATCH = 0.01  # percentage points between gate_steps and steps
-PARALLEL = 2  # simulations at once, each signoff sim on one core
+PARALLEL = 4  # simulations at once, each signoff sim on one core
 
 SOURCES = ["netlist", "benches", "measure", "layout"]  # copied with the configuration files
 

@@ -107,8 +107,9 @@ def band_decks():
 # A deck holds KICK_LEVELS levels from its parameter up in KICK_STEP_MV steps, so the bands run
 # as chunks in parallel: far (V below VDD) for the P band, low (V) for the N band. The bands are
 # where the pair's share of its tail current falls from 90 % to 10 %, over every crossing of
-# supply and temperature with tt, ss and ff devices (schematic, dc sweep): the P pair hands over
-# between VDD - 1.025 V and VDD - 0.605 V, the N pair between 0.33 V and 0.815 V.
+# supply and temperature with tt, ss and ff devices (exploratory dc sweeps of the closed loop on the
+# schematic, not kept in runs/): the P pair hands over between VDD - 1.025 V and VDD - 0.605 V, the
+# N pair between 0.33 V and 0.815 V.
 KICK_STEP_MV = 5
 KICK_LEVELS = 10
 KICK_LAUNCH_US = 5
@@ -143,8 +144,8 @@ KICK_DECK = """{name}
 .param {param}={default}
 
 * SUPPLY AND REFERENCE
-* IREF from a current source alone: a pin driven with no capacitance of its own is the stiffest
-* drive, where benches/iref_source.sp's 1 pF on the pin damps the bias lines.
+* IREF from a current source alone. The 30 pF cycle at the P hand-over was first reached this
+* way; with benches/iref_source.sp on the pin the same steps happened to rest.
 vdd vdd 0 {{vdd}}
 iref vdd iref {{iref}}
 

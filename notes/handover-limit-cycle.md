@@ -62,3 +62,32 @@ kicks into the P band hold no cycle at 27 pF at ff and -20 C, but 25 pF there an
 still cycle (exploratory runs as above, on the drawn buffer). The faster mirror spreads the
 comparator window more, and the model's agreement needed a fitted slope factor
 (notes/model-agreement.md).
+
+## A large step still found a cycle at L = 8 um
+
+### What failed
+
+The repair above was judged on 10 mV stairs and 100 mV kicks. A step of 0.2 V or more onto the
+P pair's hand-over at ff, bcs passives, -20 C and 3.0 V still threw the extracted buffer into a
+limit cycle of about 6 MHz into 30 pF: stepped from 0.1 V or from 2.9 V onto 2.2 V and 2.205 V it
+held 0.32 V peak-to-peak for as long as it was simulated, 32.8 to 36.2 mV off on average and
+drawing about 80 uA, and 2.195 V cycled at 0.26 V (runs/kicks_p.sp, the two chunks around 2.2 V
+at commit a1baf27). A step of 100 mV rested, and so did the levels 10 mV either side. Three
+things kept the project's benches from seeing it: the bands move in 10 mV stairs, the track
+staircase lands outside the band, and both run Gear at a 20 ns maximum step, which damps a 6 MHz
+cycle. The cycle needs a time step of about 1 ns, and it needs the IREF pin driven by a current
+source alone: with the benches' 1 pF on the pin the same steps rang for about 5 us and rested,
+and with the 1 pF put back on the extracted netlist's IREF node and an ideal source ahead of it,
+2.2 V cycled again while 2.205 V rested. The rest state and the cycle lie side by side, and which
+one a step reaches is a matter of small differences.
+
+### Cause
+
+The same as above, with less margin than the 100 mV kicks showed. After a 2.1 V step the
+buffer overshoots by about 0.73 V and rings at 6 MHz; at L = 8 um the ring lasted 3.5 to 5.5 us
+on every level of the band, and on some levels it did not end.
+
+### Fix
+
+The mirror M19/M20 is 7 um long at the same W/L (M19 two fingers of 0.7 um, M20a and M20b one
+each), the lever the table above ranks first. The ring after the same steps ends within 2 to 3 us.

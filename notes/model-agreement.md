@@ -132,3 +132,44 @@ The bench fits it per corner on a grid from 1 to 3 so that the model's full-swin
 gives 7.2, 3.5, 9.3 and 11.3% at tt, slow_cold, slow_hot and fast_hot, on the new one the
 figures of doc/datasheet.md. n sits at the grid's floor at slow_hot and fast_hot; a floor of
 0.4 moved fast_hot to 16%, so the floor stays at the slope factor's physical least.
+
+## One slope factor for two comparators
+
+### What failed
+
+With the bottom mirror at L = 7 um (notes/handover-limit-cycle.md) the transistors' 600 pF edges
+moved by under 0.01 us, but the model's agreement at slow_hot went from 14.6% to 18.8%: its fall
+settled in 2.62 us against 3.23 us while its rise was 9.5% slow, and the fitted slope factor sat
+at its floor of 1. The three rest offsets gave 1.53 mV, so h was held at its 2 mV floor.
+
+### Cause
+
+The transistors end a fall with VOUT1 held at the sink comparator's edge, about 5 mV above the
+level, while VOUT follows at RC CL / (1 + m): the tail measured 0.72 us at slow_hot. The model's
+VOUT1 runs past its edge and its tail runs at about 0.47 us, faster the smaller h is. One slope
+factor served both comparators, so the fit could slow the fall only by slowing the rise as well.
+The faster mirror lands the loop closer to the window's edges: averaged over twelve levels the
+rest half-width at slow_hot is 2.14 mV at L = 7 um against 2.48 mV at L = 8 um.
+
+### Attempts
+
+Exploratory runs of the model bench on the extracted netlist with the mirror at L = 7 um, not
+kept in runs/, agreement at tt / slow_cold / slow_hot / fast_hot:
+
+| change | agreement, % |
+|---|---|
+| none | 11.7 / 1.48 / 18.8 / 11.3 |
+| h floor at 1 mV (slow_hot only) | - / - / 21.7 / - |
+| h from twelve levels | 11.2 / 4.28 / 15.6 / 11.3 |
+| h from twelve levels held 20 us | 10.5 / 4.17 / 19.1 / 11.3 |
+| n and h fitted together on the 1000 pF edges | 26.9 / 2.98 / 8.81 / 25.4 |
+| a slope factor per comparator, each fitted on its own 1000 pF edge | 41.3 / 6.39 / 6.78 / 6.80 |
+| a slope factor per comparator, both fitted together on the 1000 pF edges | 14.1 / 2.15 / 10.3 / 9.77 |
+
+### Fix
+
+The model has a slope factor for each comparator, n_src and n_snk, and the bench fits both
+together on a grid from 1 to 3 in steps of 0.2 (121 model runs in one deck) so that the worse of
+the two full-swing 1000 pF edges agrees best; 600 pF stays unseen. Agreement is 14.1, 2.15, 10.3
+and 9.77% at tt, slow_cold, slow_hot and fast_hot. The margin is now thinnest at tt, 0.9 points,
+where the model's fall is 14.1% slow.

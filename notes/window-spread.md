@@ -77,3 +77,14 @@ The bottom mirror went from L = 10 um to 8 um at the same W/L to remove a limit 
 slow_cold rose to 0.293, 0.174 and 0.260 in 30 samples and 0.276, 0.170 and 0.279 in 300 samples
 (3.6 sigma at the rails). At slow_hot the rail rows, 0.199 and 0.186 before, are now 0.223 and
 0.200 and miss with the rest of their rows. The mid-scale row holds at every corner.
+
+## At L = 7 um
+
+The mirror went on to L = 7 um to remove a limit cycle that a large step onto the P pair's
+hand-over still reached into 30 pF (notes/handover-limit-cycle.md), 1.4 times the mismatch it had
+at L = 10 um. In 30 samples the spreads are 0.286 / 0.166 / 0.249 at tt, 0.320 / 0.184 / 0.274 at
+slow_cold, 0.242 / 0.140 / 0.212 at slow_hot and 0.258 / 0.150 / 0.236 at fast_hot, and in 300
+samples at slow_cold 0.305 / 0.182 / 0.293 (3.3 and 3.4 sigma at the rails). One of those 300
+samples has its window closed at 0.1 V (-1.07 mV), so it rests there with both output stages on;
+its narrowest windows at VDD/2 and VDD - 0.1 V are 3.70 and 1.11 mV. The mid-scale row holds at
+every corner. The rail rows stay open with these figures.
