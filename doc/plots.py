@@ -231,6 +231,8 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true",
                         help="simulate only the runs that build/plots does not hold yet")
     args = parser.parse_args(argv)
+    # read before the curves are written, which would mark the tree dirty
+    revision = commit()
 
     jobs = [("model", "tt", None), ("iq", "tt", None)] + [("track", corner, None) for corner in CORNERS]
     jobs += [("steps", corner, f"cload={load_pf}p") for corner in CORNERS for load_pf in LOADS_PF]
@@ -245,7 +247,7 @@ def main(argv=None):
     plot_tracking(record)
     plot_staircase(record)
     plot_overshoot(record)
-    write_record(record, commit())
+    write_record(record, revision)
 
 
 if __name__ == "__main__":
