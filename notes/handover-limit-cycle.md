@@ -84,10 +84,14 @@ one a step reaches is a matter of small differences.
 ### Cause
 
 The same as above, with less margin than the 100 mV kicks showed. After a 2.1 V step the
-buffer overshoots by about 0.73 V and rings at 6 MHz; at L = 8 um the ring lasted 3.5 to 5.5 us
-on every level of the band, and on some levels it did not end.
+buffer overshoots by about 0.73 V and rings at 6 MHz. Counted as the last microsecond with over
+10 mV peak-to-peak, the ring at L = 8 um lasted 2.5 to 5.5 us after steps from 0.1 V onto 2.15 V
+to 2.25 V with the benches' IREF pin (exploratory runs, not kept in runs/), and with the bare
+current source it did not end on some levels.
 
 ### Fix
 
 The mirror M19/M20 is 7 um long at the same W/L (M19 two fingers of 0.7 um, M20a and M20b one
-each), the lever the table above ranks first. The ring after the same steps ends within 2 to 3 us.
+each), the lever the table above ranks first. After steps from 0.1 V and 2.9 V onto 2.18 V to
+2.22 V, with the bare current source, the ring ends 2 to 3 us after the step; at L = 7.5 um it
+ended 2.5 to 3.5 us after steps onto 2.195 V to 2.205 V, and that length was not taken.
