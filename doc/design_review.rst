@@ -144,12 +144,14 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        polarity pair leaves each buffer on about 1 pF during its dead time.
      - blocks the pair
      - The minimum stable load is 30 pF on the extracted layout, where no crossing of supply
-       and temperature holds a cycle; 20 pF still cycles on the hand-over levels at tt.
+       and temperature holds a cycle on the tracking staircase and large steps onto both
+       hand-over bands rest at ff, -20 C and 3.0 V; 20 pF is not specified.
        A park input EN was added:
        low, it holds GP at VDD and GN at VSS and opens both input tails, so the output floats
        and the parked supply falls to 4.6 uA.
-     - runs/stable_load.csv (make loads), runs/crossings_track.csv and runs/bands.csv (make
-       crossings, make bands); park_hold, park_iq and park_settle at every corner;
+     - runs/stable_load.csv (make loads), runs/crossings_track.csv, runs/bands.csv and
+       runs/kicks.csv (make crossings, make bands, make kicks); park_hold, park_iq and park_settle
+       at every corner;
        the pair's pair_dead_swing and pair_dead_charge; make switch (record not committed)
    * - F2
      - Input fingers of 0.25 um, under the kit generator's 0.30 um, and a mismatch model that
@@ -177,8 +179,9 @@ further step and settling runs for F3 and F4. Each finding was fixed or recorded
        power-up run exists.
      - blocks iq across a panel
      - The window_spread rows run at every corner. Three recorded attempts brought slow_cold to
-       0.244, 0.161 and 0.264 in 300 samples, and the shorter mirror of H1 to 0.276, 0.170 and
-       0.279; the rails stay open (notes/window-spread.md).
+       0.244, 0.161 and 0.264 in 300 samples, and the shorter mirror of H1 and H2 to 0.305,
+       0.182 and 0.293, one sample closed at 0.1 V; the rail rows stay open
+       (notes/window-spread.md).
        The clamps' leakage is measured (39 nA at fast_hot), the iq staircase goes up and down,
        and a power-up bench is a row at every corner.
      - window_spread rows; iq; powerup_level and powerup_iq
@@ -273,8 +276,8 @@ benches and on that plan.
      - At fast_hot GP returns on a rest margin of about 65 nA while the fold clamps leak up to
        39 nA.
      - costs a row
-     - Measured on the drawn buffer at fast_hot: xc2 takes 37.4 nA of GP's 63.3 nA margin at
-       mid-scale and 36.7 nA against 26.8 nA at VDD - 0.1 V. Attempt 2 weakened the clamps to
+     - Measured on the drawn buffer's schematic at fast_hot: xc2 takes 37.3 nA of GP's 63.0 nA
+       margin at mid-scale and 36.6 nA against 26.7 nA at VDD - 0.1 V. Attempt 2 weakened the clamps to
        0.3 um by 4 um; attempt 3 keeps them. Attempt 3 still creeps 1.2 to 2.9 mV at fast_hot
        with the drawing's wiring, the output devices' leakage at rest, which no attempt
        removed.
@@ -291,3 +294,8 @@ benches and on that plan.
      - blocks
      - Mirror M19/M20 at L = 8 um, the model's slope factor fitted.
      - runs/crossings_track.csv; runs/bands.csv
+   * - H2
+     - A 0.2 V step onto the P hand-over at ff, -20 C, 3.0 V left a 0.32 V cycle into 30 pF.
+     - blocks
+     - Mirror at L = 7 um; the model fits a slope factor per comparator.
+     - runs/kicks.csv (make kicks)

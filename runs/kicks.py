@@ -1,4 +1,5 @@
 import argparse
+from pathlib import Path
 
 from light_load import ROOT, configuration, record_file, rounded, run_all, snapshot, views, write_csv
 from staircases import (KICK_HOLD_US, KICK_LAUNCH_US, KICK_LEVELS, KICK_N_BAND, KICK_P_BAND, KICK_STEP_MV,
@@ -56,6 +57,9 @@ def main():
                              "instead of every selected chunk at every selected crossing")
     parser.add_argument("--out", default=str(ROOT / "runs" / "kicks.csv"))
     parser.add_argument("--parallel", type=int, default=PARALLEL, help="runs at once (default %(default)s)")
+    parser.add_argument("--work", default=str(WORK),
+                        help="folder for the copy of the project and the run folders, one for each "
+                             "call that runs at the same time (default %(default)s)")
     args = parser.parse_args()
     fresh_decks()
 
@@ -99,10 +103,11 @@ def main():
         args.benches = list(dict.fromkeys(bench for _, bench, _ in keys))
     if not keys:
         raise SystemExit("kicks: no chunk of any band selected")
-    tree = WORK / "tree"
+    work = Path(args.work).resolve()  # the runs start in the copy of the project, not here
+    tree = work / "tree"
     project, label = snapshot(CONFIG, tree)
     config = tree / config_name
-    folders = {key: WORK / f"{key[1]}_{key[0]}_{key[2]:.3f}" for key in keys}
+    folders = {key: work / f"{key[1]}_{key[0]}_{key[2]:.3f}" for key in keys}
     jobs = [(tree, config, bench, corner, folders[(corner, bench, chunk)],
              ["--at", f"{BANDS[bench][1]}={chunk:g}"]) for corner, bench, chunk in keys]
     runs = dict(zip(keys, run_all(jobs, args.parallel)))

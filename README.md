@@ -136,10 +136,10 @@ the decode half on (notes/shifter-floating-output.md).
 
 Every row at every corner, with the view each figure comes from and the run that made it, is in
 doc/datasheet.md, with the main curves. In 300 mismatch samples at slow_cold the comparator
-window's spread is 0.276, 0.170 and 0.279 at 0.1 V, VDD/2 and VDD - 0.1 V, so the window stays
-open at the rails by 3.6 sigma (`signoff sim signoff/wisp_column.toml comparator --corner
-slow_cold --samples 300`, notes/window-spread.md). The nominal window is 9.7, 10.1 and 10.4 mV at
-tt and 8.7, 8.9 and 9.2 mV at slow_cold.
+window's spread is 0.305, 0.182 and 0.293 at 0.1 V, VDD/2 and VDD - 0.1 V, so its mean lies 3.3
+and 3.4 sigma from closing at the rails, and one sample's window is closed at 0.1 V (`signoff sim
+signoff/wisp_column.toml comparator --corner slow_cold --samples 300`, notes/window-spread.md).
+The nominal window is 9.8, 10.0 and 10.4 mV at tt and 8.7, 8.9 and 9.2 mV at slow_cold.
 
 The minimum stable load, each 30 pF step with its peak and drift and the gate nodes behind it
 (`make loads`), and the crossings of the operating range (`make crossings`) are recorded outside
@@ -150,37 +150,49 @@ recorded attempts, which meet the 30 pF row on the bare schematic but not with t
 wiring, are compared in runs/redesign_study.csv (`make study` at commit 1b247fd) and discussed in
 notes/light-load-redesign.md. None of them was drawn. At the crossings (fast_cold, fast_hot at
 3.0 V, ss with bcs passives, ff with wcs passives, slow_cold and slow_cold at 3.6 V) every row of
-line, steps, park, pair_control and pair_reset is met but the 30 pF overshoot, 34.4 to 63.9 %
-(runs/crossings.csv, digest 8a234a415701).
+line, steps, park, pair_control and pair_reset is met but the 30 pF overshoot, 31.0 to 61.0 %
+(runs/crossings.csv, digest d15dcbbd6024).
 
-The tracking staircase into 30 pF settles within 2.5 to 5.0 mV at every crossing of 3.0 and
+The tracking staircase into 30 pF settles within 2.7 to 4.6 mV at every crossing of 3.0 and
 3.6 V, -20 and 85 C and tt, ss and ff devices, passives following the transistors
-(runs/crossings_track.csv, digest 3889ce3878dc). Both hand-over bands, where limit cycles were
+(runs/crossings_track.csv, digest d15dcbbd6024). Both hand-over bands, where limit cycles were
 met before, are tracked in 10 mV stairs of 6 us into 30 pF at the four signed-off corners and at
-ff and -20 C at both supplies, on the extracted layout (`make bands`, digest 8f606f9d9cb3). The
+ff and -20 C at both supplies, on the extracted layout (`make bands`, digest 9828b93da83a). The
 N band runs from 0.40 V to 1.00 V and the P band from VDD - 1.40 V to VDD - 0.60 V, up and back
-down. No stair holds more than 0.44 mV peak-to-peak over its last microsecond (fast_hot,
-2.20 V), so neither band cycles. The worst settled error is 3.51 mV (slow_hot, 0.99 V on the way
-down). At the shorter mirror's length the loop is still lightly damped: 25 pF at ff and -20 C
-and 20 pF at tt cycle on the P band (notes/handover-limit-cycle.md).
+down. No stair holds more than 0.43 mV peak-to-peak over its last microsecond (fast_hot,
+2.20 V), so neither band cycles. The worst settled error is 3.57 mV (slow_hot, 0.99 V on the way
+down).
 
 | corner | worst error, mV | at | worst peak-to-peak, mV | at |
 |---|---|---|---|---|
-| tt | +1.90 | 0.99 V down | 0.023 | 0.40 V up |
-| slow_cold | +2.10 | 0.40 V up | below 0.001 | |
-| slow_hot | +3.51 | 0.99 V down | 0.068 | 0.40 V up |
-| fast_hot | -2.71 | 2.62 V up | 0.44 | 2.20 V down |
-| ff, 3.6 V, -20 C | +2.45 | 0.40 V up | 0.014 | 0.40 V up |
-| ff, 3.0 V, -20 C | +2.49 | 0.40 V up | 0.014 | 0.40 V up |
+| tt | +2.05 | 0.99 V down | 0.022 | 0.40 V up |
+| slow_cold | +1.92 | 0.40 V up | below 0.001 | |
+| slow_hot | +3.57 | 0.99 V down | 0.067 | 0.40 V up |
+| fast_hot | -2.74 | 2.61 V up | 0.43 | 2.20 V down |
+| ff, 3.6 V, -20 C | +2.29 | 0.40 V up | 0.013 | 0.40 V up |
+| ff, 3.0 V, -20 C | +2.30 | 0.40 V up | 0.013 | 0.40 V up |
+
+Large steps onto the hand-over bands are recorded outside CI as well (`make kicks`): the DAC
+steps from 0.1 V and from VDD - 0.1 V onto each level of a band, 5 mV apart, and holds it 30 us,
+into 30 pF, trapezoidal at a 1 ns maximum step, with IREF from a current source alone. The P band
+runs from VDD - 1.045 V to VDD - 0.600 V and the N band from 0.330 V to 0.825 V, which covers
+where either pair hands over at every crossing. At ff, bcs passives, -20 C and 3.0 V, where such
+a step onto 2.2 V once held a 0.32 V limit cycle (notes/handover-limit-cycle.md), every level of
+both bands rests within 4.20 mV, and no hold shows more than 0.171 mV peak-to-peak over its last
+10 us (runs/kicks.csv, digest d15dcbbd6024). At the other twelve crossings of supply and
+temperature with tt, ss and ff devices only the ten P-band levels around the middle of each
+one's own hand-over have run, and at fast_cold (3.6 V) ten levels of the N band from 0.580 V as
+well: they rest within 3.90 mV, with 0.885 mV peak-to-peak at most (runs/kicks_crossings.csv,
+digest d15dcbbd6024). The rest of those bands has not been run; signoff/pending says so.
 
 The supply current over the iq staircase at tt, split by branch on the schematic
-(`make branch_current`, digest 793d47b0f8c5), is 5.65 to 5.91 uA. M10 is the largest branch at
+(`make branch_current`, digest 95cd5e57ae5e), is 5.65 to 5.91 uA. M10 is the largest branch at
 1.72 to 1.93 uA, except below 0.5 V on the way up and at 0 V, where the mirror input M19 carries
 up to 1.98 uA. M10s takes a quarter of the P tail at 2.4 V, two thirds at 2.5 V and all of it
 from 2.8 V up. M12a, the fold source on GP's side, carries 0.47 to 0.49 uA after each step up and
 0.38 to 0.46 uA after each step down, which is nearly all of the 0.05 to 0.12 uA between the two
 directions. The branches drawn from VDD add up to the supply current within 1.3 nA. Those sunk
-into VSS leave up to 10.9 nA. We read that as the current still flowing into the column at the
+into VSS leave up to 11.3 nA. We read that as the current still flowing into the column at the
 end of a stair and about 3 nA of drain leakage, which the channel currents leave out, but that
 split was not measured.
 
@@ -211,7 +223,7 @@ and back from the DAC tap, which the fit never sees.
 | h, vos | deadband half-width and centre | settled staircase into 30 pF, each level approached from both sides |
 | ton | full gate swing at full pull | 20 mV steps into 30 pF, mean time to half the output's move |
 | tw_src, tw_snk | window recovery | charge passed from rail to rail after the 1000 pF slews |
-| n | comparator slope factor, how hard a small error pulls a gate | full-swing settling into 1000 pF, a grid from 1 to 3, after ton and tw are fitted at n = 1.3 |
+| n_src, n_snk | slope factor of each comparator, how hard a small error pulls its gate | full-swing settling into 1000 pF, both together on a grid from 1 to 3 in 0.2, after ton and tw are fitted at 1.3 |
 
 The return to rest of a gate below threshold (0.3), the triode floor (0.02 of vdsat) and 0.2 pF
 on VOUT1 are fixed. The edge h is the staircase's rest half-width
@@ -225,28 +237,28 @@ transistor figures are the extracted buffer's, all others the model's. Settling 
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| model.agree_pct, 600 pF, worse edge | 11.1 | 2.33 | 14.6 | 11.2 |
-| model.settle_rise_us / settle_fall_us, 600 pF | 2.15 / 1.98 | 2.49 / 2.14 | 3.20 / 2.76 | 1.97 / 1.85 |
-| model.transistor_rise_us / transistor_fall_us, 600 pF | 2.12 / 1.78 | 2.47 / 2.19 | 2.92 / 3.23 | 1.77 / 1.82 |
-| model.agree_1000p_pct (n fitted on it) | 7.18 | 1.33 | 4.40 | 24.9 |
-| model.agree_30p_pct | 151 | 148 | 108 | 87.7 |
-| model.n | 1.4 | 1.3 | 1.0 | 1.0 |
+| model.agree_pct, 600 pF, worse edge | 14.1 | 2.15 | 10.3 | 9.77 |
+| model.settle_rise_us / settle_fall_us, 600 pF | 2.05 / 2.03 | 2.52 / 2.16 | 3.11 / 2.90 | 1.90 / 2.00 |
+| model.transistor_rise_us / transistor_fall_us, 600 pF | 2.13 / 1.78 | 2.47 / 2.19 | 2.92 / 3.23 | 1.77 / 1.82 |
+| model.agree_1000p_pct (n_src and n_snk fitted on it) | 1.65 | 0.86 | 3.09 | 3.55 |
+| model.agree_30p_pct | 494 | 42.0 | 353 | 104 |
+| model.n_src, model.n_snk | 2.0, 1.4 | 1.2, 1.4 | 1.2, 1.0 | 2.2, 1.0 |
 | model.rc_kohm | 9.60 | 9.34 | 12.9 | 9.78 |
 | model.m_src, model.m_snk | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
-| model.isrc_ma, model.isnk_ma | 0.239, 0.261 | 0.174, 0.210 | 0.149, 0.181 | 0.306, 0.309 |
-| model.vdsat_src_v, model.vdsat_snk_v | 1.21, 0.85 | 1.10, 0.68 | 1.13, 0.82 | 1.31, 1.06 |
+| model.isrc_ma, model.isnk_ma | 0.238, 0.262 | 0.175, 0.210 | 0.149, 0.181 | 0.306, 0.309 |
+| model.vdsat_src_v, model.vdsat_snk_v | 1.20, 0.86 | 1.10, 0.67 | 1.13, 0.82 | 1.31, 1.05 |
 | model.xth_src, model.xth_snk | 0.19, 0.19 | 0.25, 0.25 | 0.20, 0.22 | 0.13, 0.15 |
 | model.alpha_src, model.alpha_snk | 1.60, 1.45 | 1.55, 1.35 | 1.65, 1.50 | 1.70, 1.40 |
-| model.rest_mv (staircase) / model.h_mv | 2.67 / 2.67 | 2.25 / 2.25 | 2.22 / 2.22 | 0.01 / 2.00 |
-| model.vos_mv | 0.35 | 0.79 | -0.31 | -0.65 |
-| model.response_ns (transistors) / model.ton_ns | 181 / 169 | 218 / 205 | 245 / 177 | 168 / 190 |
-| model.cross_rise_pc / cross_fall_pc (transistors) | 87.4 / 23.0 | 42.6 / 6.0 | 23.0 / 4.0 | 175 / 57.9 |
-| model.tw_snk_us | 2.56 | 2.84 | 2.47 | 2.47 |
+| model.rest_mv (staircase) / model.h_mv | 2.52 / 2.52 | 2.34 / 2.34 | 1.53 / 2.00 | 0.01 / 2.00 |
+| model.vos_mv | -0.11 | 1.04 | 0.08 | -0.63 |
+| model.response_ns (transistors) / model.ton_ns | 180 / 169 | 200 / 181 | 242 / 178 | 166 / 185 |
+| model.cross_rise_pc / cross_fall_pc (transistors) | 86.6 / 22.9 | 42.0 / 5.9 | 22.5 / 4.0 | 174 / 57.9 |
+| model.tw_snk_us | 2.54 | 2.82 | 2.44 | 2.52 |
 
 After a fall the model's own comparators already pass more charge than the transistors, so
-tw_src stays at the 20 ns floor of its grid at every corner. n sits at its floor of 1, the
-slope factor's physical least, at slow_hot and fast_hot, and slow_hot has 0.4 points of margin.
-The model agrees within 15% into 600 pF only. Into 1000 pF it is within 25%, and into 30 pF it
+tw_src stays at the 20 ns floor of its grid at every corner. n_snk sits at its floor of 1, the
+slope factor's physical least, at slow_hot and fast_hot, and tt has 0.9 points of margin.
+The model agrees within 15% into 600 pF only. Into 1000 pF it is within 3.6%, and into 30 pF it
 does not settle like the
 transistors: after an overshoot both model gates stay partly on and the output creeps for
 microseconds. It is not meant for light loads. The bench takes about 30 s a corner.
@@ -266,7 +278,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | command | what it does |
 |---|---|
 | `make tables` | gm/ID, ID/W, fT, gds and output-gate delay tables into build/tables |
-| `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp, and runs/bands_n.sp, runs/bands_p.sp and runs/branch_current.sp |
+| `make decks` | rewrites the staircase decks benches/iq.sp and benches/track.sp, and runs/bands_n.sp, runs/bands_p.sp, runs/kicks_n.sp, runs/kicks_p.sp and runs/branch_current.sp |
 | `make layout` | draws the buffer into build/gds/wisp_column.gds |
 | `make logic` | synthesises pol_seq into build/logic, as Verilog and as an ngspice subcircuit |
 | `make seq_bench`, `make seq_reset` | the sequencer's testbench and reset test in Icarus, RTL and gate level |
@@ -282,6 +294,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make switch` | 20 mV steps through the pair's switch into 30 pF and 600 pF at every corner, into runs/switch_steps.csv (not recorded yet) |
 | `make crossings` | line, comparator, steps, park, pair_control and pair_reset at the crossings of the operating range, and the tracking staircase into 30 pF at every crossing of supply and temperature with tt, ss and ff devices, into runs/ |
 | `make bands` | tracking through both hand-over bands in 10 mV stairs into 30 pF at every corner and at ff and -20 C at both supplies, extracted layout, into runs/bands.csv (about 10 minutes) |
+| `make kicks` | steps from 0.1 V and VDD - 0.1 V onto each level of both hand-over bands in 5 mV, into 30 pF at a 1 ns step, at every crossing of supply and temperature with tt, ss and ff devices, into runs/kicks.csv (about 20 minutes a chunk of ten levels, 19 chunks a crossing); KICKS_OPTIONS narrows it (`python3 runs/kicks.py -h`) |
 | `make branch_current` | supply current by branch on every stair of the iq staircase at tt, schematic, into runs/branch_current.csv (about 10 s) |
 | `make times` | wall time of each bench run of the last whole signoff run, to runs/bench_times.csv |
 
@@ -301,6 +314,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | runs/crossings.csv | `make crossings` | every printed row at slow_cold, fast_cold, fast_hot_low, slow_bcs, fast_wcs and slow_cold_high |
 | runs/crossings_track.csv | `make crossings` | the tracking row into 30 pF at 3.0 V and 3.6 V, -20 C and 85 C, with tt, ss and ff devices and tt alone, extracted layout |
 | runs/bands.csv | `make bands` | settled error and peak-to-peak over the last 1 us of every 10 mV stair from 0.40 V to 1.00 V and from VDD - 1.40 V to VDD - 0.60 V, up and down, at every corner and at ff and -20 C at both supplies, extracted layout |
+| runs/kicks.csv | `make kicks` | settled error and peak-to-peak over the last 10 us of each 30 us hold after a step from 0.1 V and from VDD - 0.1 V onto each level of the hand-over bands, 5 mV apart, extracted layout; the crossings and chunks run are named in its header |
+| runs/kicks_crossings.csv | `make kicks` with KICKS_OPTIONS `--work build/kicks_crossings --out runs/kicks_crossings.csv --runs ...` | the same for the chunks named in its header: at each of the other twelve crossings the ten P-band levels around the middle of its own hand-over, and at fast_cold ten levels of the N band, extracted layout |
 | runs/branch_current.csv | `make branch_current` | current of each bias, tail, fold, mirror, clamp and output branch on every settled stair of the iq staircase at tt, with the supply current and what the VDD-side and VSS-side sums leave of it, schematic |
 | runs/output_sizing.csv | `make sweeps` | M23 width against slow_hot settling and 30 pF overshoot, schematic |
 | runs/rc_damping.csv | `make sweeps` | RC against 30 pF overshoot and slow_hot settling, IREF at 0.5 uA, schematic of the first circuit |

@@ -33,13 +33,17 @@ sequencer pol_seq together for dot-inversion drive of two columns.
 | input level | 0 V to VDD; tracking is specified from 0.05 V to VDD - 0.05 V |
 | IREF | 1 uA |
 
-The loop is unstable below its minimum stable load of 30 pF. Into 30 pF the tracking staircase
-settles within 5 mV at every crossing of 3.0 and 3.6 V, -20 and 85 C and tt, ss and ff devices
-(runs/crossings_track.csv, `make crossings`), and both hand-over bands hold no limit cycle in
-10 mV stairs at the four corners below and at ff and -20 C (runs/bands.csv, `make bands`), all on
-the extracted layout. A 10 pF load holds a limit cycle of about 2 V at every corner
-(runs/stable_load.csv, `make loads`), and 20 pF holds one on the hand-over levels at tt. A buffer that must sit on a lighter
-node, such as the pair's buffers while their switches are open, has to be parked.
+The minimum stable load is 30 pF. Into 30 pF the tracking staircase settles within 4.6 mV at
+every crossing of 3.0 and 3.6 V, -20 and 85 C and tt, ss and ff devices
+(runs/crossings_track.csv, `make crossings`), both hand-over bands hold no limit cycle in 10 mV
+stairs at the four corners below and at ff and -20 C (runs/bands.csv, `make bands`), and steps
+from 0.1 V and from VDD - 0.1 V onto every level of both hand-over bands, 5 mV apart, rest
+within 4.2 mV at ff, bcs passives, -20 C and 3.0 V (runs/kicks.csv, `make kicks`; at the other
+crossings only part of the bands has run, see README.md), all on the extracted layout. A 10 pF
+load holds a limit cycle of 1.9 to 2.7 V at every corner (runs/stable_load.csv, `make loads`).
+20 pF rests after the steps bench's steps at the four corners, but it has not been run through
+the bands, the large steps or the crossings, so it is not specified. A buffer that must sit on
+a lighter node, such as the pair's buffers while their switches are open, has to be parked.
 
 ## Modes
 
@@ -68,40 +72,40 @@ and pol_seq's cells as schematics.
 
 | row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, 30 / 600 pF | line.err_mv | 6.5 mV | extracted | 4.49 / 4.60 | | | | met |
-| function, 30 pF | line.err_mv | 6.5 mV | extracted | 4.49 | 4.20 | 4.63 | 2.54 | met |
-| function, 600 pF | line.err_mv | 6.5 mV | extracted | 4.60 | 4.21 | 5.43 | 3.41 | met |
+| function_tt, 30 / 600 pF | line.err_mv | 6.5 mV | extracted | 4.47 / 4.58 | | | | met |
+| function, 30 pF | line.err_mv | 6.5 mV | extracted | 4.47 | 4.18 | 4.62 | 2.52 | met |
+| function, 600 pF | line.err_mv | 6.5 mV | extracted | 4.58 | 4.19 | 5.42 | 3.36 | met |
 | iq | iq.max_ua | 8 uA | extracted | 5.91 | | | | met |
 | iq_stretch | iq.max_ua | 4 uA | extracted | 5.91 | | | | missed (stretch) |
 | settle, 600 pF | settle.t_us | 6 us | extracted | 3.77 | 3.57 | 4.88 | 4.10 | met |
 | settle_stretch, 600 pF | settle.t_us | 3 us | extracted | 3.77 | | | | missed (stretch) |
-| tracking | track.err_mv | 6.5 mV | extracted | 4.13 | 4.16 | 4.96 | 2.74 | met |
-| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | extracted | 10.4 | | | | met |
-| overshoot, 30 pF | steps.overshoot_pct | 20 % | extracted | 36.4 | 35.5 | 19.0 | 64.1 | missed, pending |
+| tracking | track.err_mv | 6.5 mV | extracted | 4.17 | 4.27 | 4.57 | 2.72 | met |
+| offset, 30 samples | offset.abs_mv, mean + 3 sigma | 20 mV | extracted | 10.7 | | | | met |
+| overshoot, 30 pF | steps.overshoot_pct | 20 % | extracted | 32.5 | 32.3 | 17.2 | 61.2 | missed, pending |
 | overshoot, 1000 pF | steps.overshoot_pct | 20 % | extracted | 0.01 | 0.00 | 0.02 | 0.10 | met |
-| stability, 30 pF | steps.ring_mv | 2 mV | extracted | 0.29 | 0.00 | 0.82 | 0.00 | met |
-| stability, 1000 pF | steps.ring_mv | 2 mV | extracted | 0.07 | 0.00 | 0.20 | 1.10 | met |
-| model_agreement, 600 pF | model.agree_pct | 15 % | model and extracted | 11.1 | 2.33 | 14.6 | 11.2 | met |
-| model_settle, 600 pF | model.settle_us | 6 us | model | 2.15 | 2.49 | 3.20 | 1.97 | met |
-| pair_function, 600 pF | pair.err_mv | 6.5 mV | pair, buffers extracted | 4.82 | 4.52 | 6.02 | 4.75 | met |
+| stability, 30 pF | steps.ring_mv | 2 mV | extracted | 0.33 | 0.00 | 0.82 | 0.00 | met |
+| stability, 1000 pF | steps.ring_mv | 2 mV | extracted | 0.07 | 0.00 | 0.20 | 1.11 | met |
+| model_agreement, 600 pF | model.agree_pct | 15 % | model and extracted | 14.1 | 2.15 | 10.3 | 9.77 | met |
+| model_settle, 600 pF | model.settle_us | 6 us | model | 2.05 | 2.52 | 3.11 | 2.00 | met |
+| pair_function, 600 pF | pair.err_mv | 6.5 mV | pair, buffers extracted | 4.82 | 4.50 | 6.00 | 4.72 | met |
 
 Rows of the project, judged in the same run:
 
 | row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | extracted | 6.05 | | | | met |
-| window_spread_low, 30 samples | sigma/mean of the window at 0.1 V | 0.2 | schematic | 0.262 | 0.293 | 0.223 | 0.238 | missed, pending |
-| window_spread_mid, 30 samples | same at VDD/2 | 0.2 | schematic | 0.157 | 0.174 | 0.133 | 0.142 | met |
-| window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | schematic | 0.235 | 0.260 | 0.200 | 0.225 | missed, pending |
-| powerup_level, 30 / 600 pF | powerup.err_mv | 6 mV | extracted | 0.00 / 4.59 | 0.09 / 4.21 | 1.05 / 5.17 | 2.54 / 2.54 | met |
-| powerup_iq, 30 / 600 pF | powerup.iq_ua | 8 uA | extracted | 5.84 / 5.90 | 5.74 / 5.79 | 5.80 / 5.84 | 6.01 / 6.01 | met |
+| offset_rest, 30 samples | offset.rest_ua, every sample | 8 uA | extracted | 6.04 | | | | met |
+| window_spread_low, 30 samples | sigma/mean of the window at 0.1 V | 0.2 | schematic | 0.286 | 0.320 | 0.242 | 0.258 | missed, pending |
+| window_spread_mid, 30 samples | same at VDD/2 | 0.2 | schematic | 0.166 | 0.184 | 0.140 | 0.150 | met |
+| window_spread_top, 30 samples | same at VDD - 0.1 V | 0.2 | schematic | 0.249 | 0.274 | 0.212 | 0.236 | missed, pending |
+| powerup_level, 30 / 600 pF | powerup.err_mv | 6 mV | extracted | 0.06 / 4.57 | 0.04 / 4.20 | 1.11 / 5.15 | 2.52 / 2.52 | met |
+| powerup_iq, 30 / 600 pF | powerup.iq_ua | 8 uA | extracted | 5.85 / 5.90 | 5.74 / 5.79 | 5.80 / 5.84 | 6.01 / 6.01 | met |
 | powerup_hold_peak, 30 / 600 pF | powerup_hold.own_peak_ua | 16 uA | extracted | 5.90 / 5.90 | 5.80 / 5.80 | 5.84 / 5.84 | 6.02 / 6.01 | met |
-| powerup_hold_supply, 30 / 600 pF | powerup_hold.hold_peak_ua | 16 uA | extracted | 5.69 / 6.20 | 5.56 / 6.08 | 5.67 / 6.19 | 5.77 / 6.28 | met |
-| powerup_hold_level, 30 / 600 pF | powerup_hold.err_mv | 6 mV | extracted | 4.33 / 4.59 | 3.95 / 4.21 | 4.70 / 5.16 | 2.54 / 2.54 | met |
+| powerup_hold_supply, 30 / 600 pF | powerup_hold.hold_peak_ua | 16 uA | extracted | 5.69 / 6.20 | 5.56 / 6.07 | 5.67 / 6.19 | 5.77 / 6.28 | met |
+| powerup_hold_level, 30 / 600 pF | powerup_hold.err_mv | 6 mV | extracted | 4.31 / 4.57 | 3.94 / 4.20 | 4.69 / 5.15 | 2.52 / 2.52 | met |
 | powerup_hold_iq, 30 / 600 pF | powerup_hold.iq_ua | 8 uA | extracted | 5.90 / 5.90 | 5.79 / 5.79 | 5.83 / 5.84 | 6.01 / 6.01 | met |
 | park_hold | park.pp_mv | 2 mV | extracted | 0.16 | 0.14 | 0.16 | 0.46 | met |
 | park_iq | park.iq_ua | 8 uA | extracted | 3.99 | 3.94 | 3.99 | 4.07 | met |
-| park_settle, 600 pF | park.t_us | 6 us | extracted | 2.98 | 3.86 | 4.97 | 2.77 | met |
+| park_settle, 600 pF | park.t_us | 6 us | extracted | 2.98 | 3.87 | 4.97 | 2.77 | met |
 
 The settle bench steps between 0.1 V and VDD - 0.1 V both ways, between mid-scale and either
 end, and to 0.5, 1.0, 1.5, 2.0, 2.2, 2.5 V and VDD - 0.6 V from each end, 34 edges in all. The
@@ -115,15 +119,15 @@ at slow_cold. Less that charge the supply peaks at 5.8 to 6.0 uA, within 2 nA of
 value, and during the hold it stays at 5.6 to 6.3 uA.
 
 Unmet rows:
-- The 30 pF overshoot misses the specification's 20 % at tt, slow_cold and fast_hot (36.4 %,
-  35.5 % and 64.1 %) and meets it at slow_hot (19.0 %). The loop is underdamped at light loads
+- The 30 pF overshoot misses the specification's 20 % at tt, slow_cold and fast_hot (32.5 %,
+  32.3 % and 61.2 %) and meets it at slow_hot (17.2 %). The loop is underdamped at light loads
   because RC is chosen for 600 pF settling (notes/handover-limit-cycle.md), and the figures at
   other loads are in doc/overshoot_load.png. Three recorded attempts of a light-load redesign met
   the row on the bare schematic but not with the drawing's wiring (notes/light-load-redesign.md).
 - The comparator window's spread at 0.1 V and VDD - 0.1 V exceeds the project's 0.2 at every
-  corner (up to 0.293 at slow_cold), and is 0.200 at VDD - 0.1 V at slow_hot. The window stays
-  open under mismatch by 3.6 sigma in 300 samples at slow_cold, so a few columns in a large panel
-  can rest with both output stages on.
+  corner (up to 0.320 at slow_cold in 30 samples). In 300 samples at slow_cold the window stays
+  open by 3.3 sigma at 0.1 V and 3.4 sigma at VDD - 0.1 V, and one sample's window is closed at
+  0.1 V, so a few columns in a large panel rest with both output stages on.
 - The stretch goals (4 uA, 3 us) are missed: 5.91 uA and 3.77 us at tt.
 
 ## Curves
@@ -161,23 +165,23 @@ buffer and then compares both on full-swing steps into 600 pF, which the fit nev
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| model.agree_pct, worse edge (%) | 11.1 | 2.33 | 14.6 | 11.2 |
-| model rise / fall (us) | 2.15 / 1.98 | 2.49 / 2.14 | 3.20 / 2.76 | 1.97 / 1.85 |
-| extracted buffer rise / fall (us) | 2.12 / 1.78 | 2.47 / 2.19 | 2.92 / 3.23 | 1.77 / 1.82 |
-| model.agree_1000p_pct (fitted through n) | 7.18 | 1.33 | 4.40 | 24.9 |
-| model.agree_30p_pct | 151 | 148 | 108 | 87.7 |
+| model.agree_pct, worse edge (%) | 14.1 | 2.15 | 10.3 | 9.77 |
+| model rise / fall (us) | 2.05 / 2.03 | 2.52 / 2.16 | 3.11 / 2.90 | 1.90 / 2.00 |
+| extracted buffer rise / fall (us) | 2.13 / 1.78 | 2.47 / 2.19 | 2.92 / 3.23 | 1.77 / 1.82 |
+| model.agree_1000p_pct (fitted through n_src, n_snk) | 1.65 | 0.86 | 3.09 | 3.55 |
+| model.agree_30p_pct | 494 | 42.0 | 353 | 104 |
 | rc (kohm) | 9.60 | 9.34 | 12.9 | 9.78 |
-| isrc, isnk (mA) | 0.239, 0.261 | 0.174, 0.210 | 0.149, 0.181 | 0.306, 0.309 |
-| h, vos (mV) | 2.67, 0.35 | 2.25, 0.79 | 2.22, -0.31 | 2.00, -0.65 |
-| ton (ns) | 169 | 205 | 177 | 190 |
-| n | 1.4 | 1.3 | 1.0 | 1.0 |
+| isrc, isnk (mA) | 0.238, 0.262 | 0.175, 0.210 | 0.149, 0.181 | 0.306, 0.309 |
+| h, vos (mV) | 2.52, -0.11 | 2.34, 1.04 | 2.00, 0.08 | 2.00, -0.63 |
+| ton (ns) | 169 | 181 | 178 | 185 |
+| n_src, n_snk | 2.0, 1.4 | 1.2, 1.4 | 1.2, 1.0 | 2.2, 1.0 |
 
-The model agrees within 15 % into 600 pF only. Its slope factor n is fitted to the full-swing
-settling into 1000 pF, which it then meets within 7.2 % at three corners and 25 % at fast_hot,
-and into 30 pF it misses by 88 to 151 %, so it must not be used for light loads. Its three fixed
+The model agrees within 15 % into 600 pF only. The slope factors of its two comparators, n_src
+and n_snk, are fitted together to the full-swing settling into 1000 pF, which it then meets
+within 3.6 %, and into 30 pF it misses by 42 to 494 %, so it must not be used for light loads. Its three fixed
 constants (return to rest, triode floor and 0.2 pF on VOUT1) were chosen while the model was
 developed against the same 600 pF comparison, so the agreement figure is not fully
-out-of-sample. At slow_hot it has 0.4 points of margin, with n at its floor of 1. The planted circuit fault that draws RC
+out-of-sample. At tt it has 0.9 points of margin, its fall 14.1 % slow. The planted circuit fault that draws RC
 ten times too long is not caught yet: that buffer holds a limit cycle on the 30 pF steps that
 fit t_on, so the model bench stops at tt, slow_hot and fast_hot instead of printing a failing
 figure.
@@ -186,7 +190,7 @@ figure.
 
 ![Layout](layout.png)
 
-The drawn buffer takes 2,997.2 um2 (89.71 by 33.41 um), within its 3,000 um2 budget. The
+The drawn buffer takes 2,994.9 um2 (89.64 by 33.41 um), within its 3,000 um2 budget. The
 28-finger N pair row and the fold source row set its width, and every space between rows is at
 the kit's minimum (notes/area-redraw.md). It passes the kit's DRC and LVS in
 `signoff run signoff/wisp_column_drawn.toml` in the same CI run, and its wiring adds 447 fF.
@@ -227,12 +231,12 @@ its synthesised netlist. The two hold capacitors alone take about 4,000 um2.
 | row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
 | pair_function, 600 pF | pair.err_mv | 6.5 mV | 4.82 | 4.52 | 6.02 | 4.75 | met |
-| pair_dead_swing | pair.dead_pp_mv, each buffer output over a dead time | 100 mV | 9.85 | 7.94 | 8.11 | 12.3 | met |
+| pair_dead_swing | pair.dead_pp_mv, each buffer output over a dead time | 100 mV | 9.85 | 7.94 | 8.10 | 12.3 | met |
 | pair_dead_charge | pair.dead_charge_pc, from VDD over a dead time | 6.4 pC | 4.02 | 3.86 | 3.93 | 4.23 | met |
 | pair_powerup_switch | pair_powerup.switch_ua, through the switches, VDDC at 0 | 1 uA | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | pair_powerup_core_off | pair_powerup.iq_core_off_ua, VDD up, VDDC at 0 | 16 uA | 7.98 | 7.89 | 7.97 | 8.14 | met |
 | pair_powerup_iq | pair_powerup.iq_ua, after VDDC is valid | 16 uA | 12.5 | 11.8 | 12.0 | 14.1 | met |
-| pair_powerup_level | pair_powerup.err_mv, after the first strobe | 6.5 mV | 4.66 | 4.51 | 5.18 | 2.57 | met |
+| pair_powerup_level | pair_powerup.err_mv, after the first strobe | 6.5 mV | 4.63 | 4.50 | 5.17 | 2.55 | met |
 | pair_reset_ring | pair_reset.ring_mv, 15 us to 25 us after a DAC step in reset | 2 mV | 0.52 | 0.44 | 0.43 | 1.51 | met |
 | pair_reset_iq | pair_reset.iq_ua, the same window | 16 uA | 8.70 | 8.28 | 8.42 | 10.2 | met |
 | pair_control_delay | pair_control.delay_ns, EN or POL to the gate drives | 50 ns | 2.32 | 2.45 | 3.28 | 2.33 | met |

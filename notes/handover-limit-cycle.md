@@ -95,3 +95,15 @@ The mirror M19/M20 is 7 um long at the same W/L (M19 two fingers of 0.7 um, M20a
 each), the lever the table above ranks first. After steps from 0.1 V and 2.9 V onto 2.18 V to
 2.22 V, with the bare current source, the ring ends 2 to 3 us after the step; at L = 7.5 um it
 ended 2.5 to 3.5 us after steps onto 2.195 V to 2.205 V, and that length was not taken.
+A stiffer bias was tried as well: the P tail clamp's gate on VBP instead of VCP, or 1 pF added on
+VCP, rested at 2.2 V and 2.205 V but left the 5 us ring as it was, and the area budget has no
+room for bias capacitance.
+
+The project's bench for this fault is runs/kicks_p.sp and runs/kicks_n.sp (`make kicks`), with
+its rows in runs/crossings.toml. At ff, bcs, -20 C and 3.0 V every level of both hand-over bands
+in 5 mV, reached from 0.1 V and from 2.9 V, now rests within 4.20 mV, and no hold shows more
+than 0.171 mV peak-to-peak over its last 10 us (runs/kicks.csv). At the other twelve crossings the ten P-band levels around the middle of each one's own
+hand-over, and at fast_cold ten levels of the N band, rest within 3.90 mV with 0.885 mV
+peak-to-peak at most (runs/kicks_crossings.csv); the rest of those bands has not been run. The mirror's
+matching is the price: notes/window-spread.md. The model's agreement needed a slope factor per
+comparator: notes/model-agreement.md.
