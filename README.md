@@ -261,7 +261,7 @@ slope factor's physical least, at slow_hot and fast_hot, and tt has 0.9 points o
 The model agrees within 15% into 600 pF only. Into 1000 pF it is within 3.6%, and into 30 pF it
 does not settle like the
 transistors: after an overshoot both model gates stay partly on and the output creeps for
-microseconds. It is not meant for light loads. The bench takes about 30 s a corner.
+microseconds. It is not meant for light loads. The bench took 61 to 68 s a corner in the CI run.
 
 ## Tools
 
