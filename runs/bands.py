@@ -1,7 +1,7 @@
 import argparse
 
-from light_load import ROOT, record_file, rounded, run_all, snapshot, views, write_csv
-from staircases import (N_BAND, P_BAND, STAIR_US, STEP_MV, band_decks, n_band_levels,
+from light_load import ROOT, check_printed, extracted_record, rounded, run_all, snapshot, views, write_csv
+from staircases import (N_BAND, P_BAND, STAIR_US, STEP_MV, band_decks, check_fresh, n_band_levels,
                         p_band_levels)
 
 from measure.bands import RIPPLE_WINDOW, band_stairs
@@ -17,19 +17,8 @@ PRINTED_TOLERANCE = 2e-3  # mV, the record's rounding
 NAMES = ["corner", "band", "stair", "direction", "level_v", "err_mv", "pp_mv", "error"]
 
 
-def fresh_decks():
-    stale = [name for name, text in band_decks().items()
-             if (ROOT / "runs" / f"{name}.sp").read_text() != text]
-    if stale:
-        raise SystemExit(f"bands: {', '.join(f'runs/{name}.sp' for name in stale)} differ from what "
-                         "runs/staircases.py writes; run make decks")
-
-
 def band_rows(folder, bench, vdd):
-    cells = record_file(folder, bench, "cells.spice").read_text()
-    if "extracted by Magic" not in "".join(cells.splitlines(keepends=True)[:3]):
-        raise WaveformError(f"{folder} did not simulate the extracted layout")
-    data = load(record_file(folder, bench, f"{bench}.txt"), ["v(dac)", "v(vout)"])
+    data = load(extracted_record(folder, bench, f"{bench}.txt"), ["v(dac)", "v(vout)"])
     measured = band_stairs(data["time"], data["v(dac)"], data["v(vout)"])
 
     # the record must hold exactly the deck's stairs
@@ -50,7 +39,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--out", default=str(ROOT / "runs" / "bands.csv"))
     args = parser.parse_args()
-    fresh_decks()
+    check_fresh("bands", band_decks())
 
     tree = WORK / "tree"
     project, label = snapshot(CONFIG, tree)
@@ -78,11 +67,8 @@ def main():
                 raise WaveformError(run.error())
             found = band_rows(folders[(corner, bench)], bench, project["corner"][corner]["vdd"])
             stepped = [row for row in found if row["direction"] != "first"]
-            for name, value in (("err_mv", max(abs(row["err_mv"]) for row in stepped)),
-                                ("pp_mv", max(row["pp_mv"] for row in stepped))):
-                printed = run.figure(name)
-                if printed is None or abs(printed - value) > PRINTED_TOLERANCE:
-                    raise WaveformError(f"the post script printed {name} {printed}, the record holds {value:g}")
+            check_printed(run, (("err_mv", max(abs(row["err_mv"]) for row in stepped)),
+                                 ("pp_mv", max(row["pp_mv"] for row in stepped))), PRINTED_TOLERANCE)
             rows += [{"corner": corner, "band": band, **row, "error": ""} for row in found]
         except WaveformError as problem:
             rows.append({"corner": corner, "band": band, "error": str(problem)})

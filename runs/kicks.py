@@ -1,9 +1,10 @@
 import argparse
 from pathlib import Path
 
-from light_load import ROOT, configuration, record_file, rounded, run_all, snapshot, views, write_csv
+from light_load import (ROOT, check_printed, configuration, extracted_record, rounded, run_all, snapshot,
+                        views, write_csv)
 from staircases import (KICK_HOLD_US, KICK_LAUNCH_US, KICK_LEVELS, KICK_N_BAND, KICK_P_BAND, KICK_STEP_MV,
-                        kick_chunks, kick_decks, kick_levels)
+                        check_fresh, kick_chunks, kick_decks, kick_levels)
 
 from measure.kicks import WINDOW, holds
 from measure.waveform import WaveformError, load
@@ -20,18 +21,8 @@ PRINTED_TOLERANCE = 2e-3  # mV, the record's rounding
 NAMES = ["crossing", "band", "chunk", "level_v", "launch_v", "err_mv", "pp_mv", "error"]
 
 
-def fresh_decks():
-    stale = [name for name, text in kick_decks().items() if (ROOT / "runs" / f"{name}.sp").read_text() != text]
-    if stale:
-        raise SystemExit(f"kicks: {', '.join(f'runs/{name}.sp' for name in stale)} differ from what "
-                         "runs/staircases.py writes; run make decks")
-
-
 def kick_rows(folder, bench, chunk, vdd):
-    cells = record_file(folder, bench, "cells.spice").read_text()
-    if "extracted by Magic" not in "".join(cells.splitlines(keepends=True)[:3]):
-        raise WaveformError(f"{folder} did not simulate the extracted layout")
-    data = load(record_file(folder, bench, f"{bench}.txt"), ["v(dac)", "v(vout)"])
+    data = load(extracted_record(folder, bench, f"{bench}.txt"), ["v(dac)", "v(vout)"])
     measured = holds(data["time"], data["v(dac)"], data["v(vout)"])
 
     # the record must hold exactly the deck's levels, each from both launch levels
@@ -61,7 +52,7 @@ def main():
                         help="folder for the copy of the project and the run folders, one for each "
                              "call that runs at the same time (default %(default)s)")
     args = parser.parse_args()
-    fresh_decks()
+    check_fresh("kicks", kick_decks())
 
     # everything is checked before the snapshot, which replaces the copy that running jobs use
     project = configuration(CONFIG)
@@ -120,11 +111,8 @@ def main():
             if run.failed:
                 raise WaveformError(run.error())
             found = kick_rows(folders[(corner, bench, chunk)], bench, chunk, project["corner"][corner]["vdd"])
-            for name, value in (("err_mv", max(abs(row["err_mv"]) for row in found)),
-                                ("pp_mv", max(row["pp_mv"] for row in found))):
-                printed = run.figure(name)
-                if printed is None or abs(printed - value) > PRINTED_TOLERANCE:
-                    raise WaveformError(f"the post script printed {name} {printed}, the record holds {value:g}")
+            check_printed(run, (("err_mv", max(abs(row["err_mv"]) for row in found)),
+                                 ("pp_mv", max(row["pp_mv"] for row in found))), PRINTED_TOLERANCE)
             rows += [{"crossing": corner, "band": band, "chunk": chunk, **row, "error": ""} for row in found]
         except WaveformError as problem:
             rows.append({"crossing": corner, "band": band, "chunk": chunk, "error": str(problem)})

@@ -236,6 +236,22 @@ def record_file(folder, bench, name):
     return found[0]
 
 
+def extracted_record(folder, bench, name):
+    # a record of the extracted layout, refused when the run simulated anything else
+    cells = record_file(folder, bench, "cells.spice").read_text()
+    if "extracted by Magic" not in "".join(cells.splitlines(keepends=True)[:3]):
+        raise WaveformError(f"{folder} did not simulate the extracted layout")
+    return record_file(folder, bench, name)
+
+
+def check_printed(run, figures, tolerance):
+    # what the post script printed must be what the record holds
+    for name, value in figures:
+        printed = run.figure(name)
+        if printed is None or abs(printed - value) > tolerance:
+            raise WaveformError(f"the post script printed {name} {printed}, the record holds {value:g}")
+
+
 def deck_iref(folder, bench):
     # signoff appends its parameters after the deck's own .param lines, and the last one holds
     deck = record_file(folder, bench, "run.sp").read_text().lower()

@@ -276,6 +276,14 @@ wrdata branch_current.txt v(dac) i(vdd) {' '.join(columns)}
 """
 
 
+def check_fresh(program, written):
+    # the committed decks must be what this file writes
+    stale = [name for name, text in written.items() if (HERE / f"{name}.sp").read_text() != text]
+    if stale:
+        raise SystemExit(f"{program}: {', '.join(f'runs/{name}.sp' for name in stale)} differ from what "
+                         "runs/staircases.py writes; run make decks")
+
+
 def decks():
     return {**band_decks(), **kick_decks(), "branch_current": branch_deck()}
 
